@@ -28,7 +28,20 @@ $(BUILD)/xschem/%.spice: design/%.sch $(wildcard design/*.sym) xschemrc
 # Controller
 # ------------------------------------------------------------------------------
 
-rtl:
+RTL       := rtl/controller.sv
+RTL_BUILD := $(BUILD)/rtl
+RTL_VVP   := $(RTL_BUILD)/controller_cosim.vvp $(RTL_BUILD)/controller_tb.vvp $(RTL_BUILD)/controller_reset_tb.vvp
+
+rtl: $(RTL_VVP)
+
+# The cosimulation image keeps a lower-case name, because ngspice lowers the case of sim_args.
+$(RTL_BUILD)/controller_cosim.vvp: $(RTL) rtl/controller_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s controller_cosim $^
+
+$(RTL_BUILD)/%.vvp: $(RTL) rtl/tb/%.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s $* $^
 
 # ------------------------------------------------------------------------------
 # Tests
