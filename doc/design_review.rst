@@ -1,0 +1,112 @@
+.. ============================================================================
+.. design_review.rst : plan faults and the runs that cover them
+.. ============================================================================
+
+=====================
+Satvo design review
+=====================
+
+1. Findings
+===========
+
+The converter plan was reviewed by reading and hand arithmetic before design work started. Each fault below
+was shown with a failing case, fixed in the plan, and is covered by a bench of ``signoff/satvo.toml`` or
+listed as open in ``signoff/pending``. No limit was eased.
+
+The table gives each finding with its severity, the fix, and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Top-plate parasitic shrinks the span to 1.2 V times alpha, so a +1.15 V input leaves a 4 LSB residue
+     - high
+     - Full scale is 1.2 V times alpha, alpha at least 0.937 at every corner, DC inputs within 1.05 V, model tone 0.5 dB below its corner's full scale
+     - converter (dc_error_lsb, gain_error_pct), cdac (alpha); model (sndr_db) when built
+   * - R2
+     - Late decisions bias the trim search by a step at ss_cold
+     - high
+     - Decision at 0.25 mV within 2.5 ns at ss_cold; calibration bench clocked at 160 MHz reading the SR latch at the capture edge; converter trim code checked against the calibration bench
+     - comparator_delay (decision_time_250uv_ns), calibration (residual_offset_mv), converter (trim_code)
+   * - R3
+     - Clock to DAC driver takes 1.15 ns at the slow Liberty corner, so the bit cycle does not close
+     - high
+     - Budget of 1.15 ns, tau at most 0.30 ns with cap-high units, bridges carry the Liberty clock-to-output of the corner
+     - converter at ss_cold (dc_error_lsb), cdac (tau_ns); flow when built
+   * - R4
+     - A comparator at the 3 ns limit is late for every residue under about 4 LSB
+     - high
+     - Design for 2.3 ns at 1 mV and 2.5 ns at 0.25 mV at ss_cold
+     - comparator_delay, converter at ss_cold
+   * - R5
+     - Code 32 sits half a step past the trim zero, so +1 mV is not 1 mV of overdrive
+     - medium
+     - Bisect the trip point first, then apply trip plus and minus 1 mV and 0.25 mV
+     - comparator_delay
+   * - R6
+     - The noise operating point is not a DC solution of the enabled preamplifier
+     - medium
+     - Outputs held at the latch's firing level, S_i and gm from .noise, T_int from a transient of the same deck
+     - comparator_noise
+   * - R7
+     - Preamplifier wired to pin CLK integrates during the DAC half
+     - medium
+     - The comparator's clock buffer inverts pin CLK, decision time from the falling edge
+     - converter (dc_error_lsb), comparator_delay
+   * - R8
+     - Common mode of 0.8 and 1.0 V never simulated
+     - medium
+     - Decision-time and trim rows at 0.8, 0.9 and 1.0 V, switch budgeted from 0.2 to 1.6 V
+     - comparator_delay and trim at each common mode; bootstrap at each common mode
+   * - R9
+     - Bootstrapped gate stresses 1.8 V devices at ff_hot, and an uncharged bootstrap capacitor leaves the first sample open
+     - medium
+     - No terminal pair of a 1.8 V device beyond 1.98 V, 5 V devices where needed, reset holds SAMPLE, SHORT, UP and DN low
+     - bootstrap (worst_stress_v); controller reset test when built
+   * - R10
+     - Trim DNL at the final code exceeds the residual budget
+     - medium
+     - Trim step held at or below 1.0 mV, local step at the final code reported
+     - trim (step_mv), calibration (final_step_mv)
+
+2. Second review
+================
+
+A second reading of the plan and the specification gave four more cases. They are listed below with the
+same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Clock tree, flip-flop, steering gate and output buffer take 1.8 ns at the slow corner, leaving 3.7 tau for the MSB
+     - high
+     - Output bridges carry the flip-flop, a steering gate and an output buffer at the nearest Liberty corner; the comparator clock from the controller's clock tree is open
+     - converter at ss_cold; the flow's output delays and a comparator clock from the clock tree stay open until the flow is built
+   * - S2
+     - A trim bit 4 of 17 units hides a 1.5 mV step at the carries 15 to 16 and 47 to 48, outside the codes measured
+     - medium
+     - The trim bench bisects both sides of every carry into bits 2 to 5 as well as codes 0, 31, 32, 33 and 63
+     - trim (step_mv)
+   * - S3
+     - Layout wiring on the latch nodes cuts the trim range below 15 mV while the trim rows pass on the schematic
+     - medium
+     - Trim, calibration and noise benches run on the extracted comparator at the same corners and limits once it is drawn
+     - open until the comparator is drawn
+   * - S4
+     - A trim code found at one input common mode is wrong at another
+     - medium
+     - Calibration trims at 0.8 V and measures at 1.0 V, and the reverse; users apply the working common mode before reset release
+     - calibration (residual_offset_cm_mv)
