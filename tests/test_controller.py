@@ -1,0 +1,116 @@
+# ==============================================================================
+# test_controller.py : cosimulated controller against an ideal converter
+# ==============================================================================
+
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from satvo.controller import BenchError, ideal_code, ideal_trim, read_figures
+from satvo.spice import read_values, run
+
+ROOT   = Path(__file__).resolve().parent.parent
+PERIOD = 6.25e-9
+STEP   = 0.75e-3
+
+# Stand-in of tests/cases/controller_cosim.sp: offsets and inputs of its two runs.
+RUNS = [
+    {"offset": 5.0e-3,  "inputs": [0.3002, -0.7512, 1.0013], "edges": 8 + 6 * 2},
+    {"offset": -7.3e-3, "inputs": [-0.0021, 0.4507],         "edges": 8 + 6 * 17},
+]
+
+
+# ------------------------------------------------------------------------------
+# Reference
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("volts, code", [(0.0, 512), (-1e-6, 511), (1.2 / 512 * 1.5, 513), (0.6, 768),
+                                         (-0.6, 256), (1.3, 1023), (-1.3, 0)])
+def test_ideal_code(volts, code):
+    assert ideal_code(volts) == code
+
+
+@pytest.mark.parametrize("offset, code", [(5.0e-3, 38), (-7.3e-3, 21), (0.1e-3, 31), (-0.1e-3, 31),
+                                          (0.5e-3, 32), (30e-3, 63), (-30e-3, 0)])
+def test_ideal_trim(offset, code):
+    assert ideal_trim(offset, STEP) == code
+
+
+def test_ideal_trim_needs_a_step():
+    with pytest.raises(ValueError):
+        ideal_trim(1e-3, 0)
+
+
+# ------------------------------------------------------------------------------
+# Testbench output
+# ------------------------------------------------------------------------------
+
+def test_figures_are_read():
+    text = "checks = 9754\nfailures = 0\ncal_time_ns = 684.375\nvvp: $finish called\n"
+    assert read_figures(text, ["failures", "cal_time_ns"]) == {"failures": 0, "cal_time_ns": 684.375}
+
+
+@pytest.mark.parametrize("text", ["failures = 0\n", "failures = 0\ncal_time_ns = x\n",
+                                  "failures = 0\nfailures = 1\ncal_time_ns = 1\n",
+                                  "FAIL at 3 ps: code 1\nfailures = 0\ncal_time_ns = 1\n",
+                                  "failures = nan\ncal_time_ns = 1\n"])
+def test_missing_garbled_or_uncounted_figures_raise(text):
+    with pytest.raises(BenchError):
+        read_figures(text, ["failures", "cal_time_ns"])
+
+
+# ------------------------------------------------------------------------------
+# Cosimulation
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def cosimulation(tmp_path_factory):
+    image = ROOT / "build" / "rtl" / "controller_cosim.vvp"
+    assert image.exists(), "make rtl builds the cosimulation image"
+    folder = tmp_path_factory.mktemp("cosim")
+    # d_cosim reads a lower-case path relative to the run folder
+    os.symlink(image, folder / "controller_cosim.vvp")
+    shutil.copy(ROOT / "benches" / "controller_bridge.inc", folder)
+    deck = (ROOT / "tests" / "cases" / "controller_cosim.sp").read_text()
+    names = ["cal_time_1", "cal_time_2", "short_1", "short_2", "trim_1", "trim_2", "sample_cal",
+             "sample_conversion", "switched_cal_1", "switched_reset", "sample_reset", "switched_cal_2",
+             "dvalid_area"] + [f"code_{index}" for index in range(1, 6)]
+    return read_values(run(deck, folder, "controller_cosim"), names)
+
+
+def test_trim_search_ends_at_the_ideal_code(cosimulation):
+    assert cosimulation["trim_1"] == ideal_trim(RUNS[0]["offset"], STEP) == 38
+    assert cosimulation["trim_2"] == ideal_trim(RUNS[1]["offset"], STEP) == 21
+
+
+def test_codes_match_the_ideal_converter(cosimulation):
+    expected = []
+    for index, setting in enumerate(RUNS):
+        trim = cosimulation[f"trim_{index + 1}"]
+        residual = setting["offset"] - (trim - 31.5) * STEP
+        expected += [ideal_code(volts + residual) for volts in setting["inputs"]]
+    assert [cosimulation[f"code_{index}"] for index in range(1, 6)] == expected
+
+
+def test_calibration_time_and_sequence(cosimulation):
+    # reset released half a cycle ahead of an edge; cal_done after the bridges' clock to output
+    for index, setting in enumerate(RUNS):
+        took = cosimulation[f"cal_time_{index + 1}"]
+        ideal = (setting["edges"] - 0.5) * PERIOD
+        assert ideal < took < ideal + 1.2e-9
+        assert cosimulation[f"short_{index + 1}"] == pytest.approx((setting["edges"] - 8) * PERIOD, abs=0.1e-9)
+    assert cosimulation["cal_time_2"] < 1e-6
+    assert cosimulation["sample_cal"] == pytest.approx(5 * PERIOD, abs=0.1e-9)
+    assert cosimulation["sample_conversion"] == pytest.approx(5 * PERIOD, abs=0.1e-9)
+
+
+def test_dac_and_sample_held_low(cosimulation):
+    for name in ["switched_cal_1", "switched_reset", "sample_reset", "switched_cal_2"]:
+        assert cosimulation[name] == pytest.approx(0, abs=1e-6), name
+
+
+def test_one_cycle_strobe_per_conversion(cosimulation):
+    strobes = cosimulation["dvalid_area"] / (1.8 * PERIOD)
+    assert strobes == pytest.approx(5, abs=0.05)
