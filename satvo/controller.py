@@ -42,6 +42,18 @@ def ideal_trim(offset, step):
 
 
 # ------------------------------------------------------------------------------
+# Bridge corner
+# ------------------------------------------------------------------------------
+
+def bridge_process(process):
+    """The process parameter of controller_bridge: -1 for ss, 0 for tt and 1 for ff Liberty figures."""
+    settings = {"ss": -1, "tt": 0, "ff": 1}
+    if process not in settings:
+        raise ValueError(f"no Liberty figures for process {process!r}")
+    return settings[process]
+
+
+# ------------------------------------------------------------------------------
 # Testbench output
 # ------------------------------------------------------------------------------
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from satvo.controller import BenchError, ideal_code, ideal_trim, read_figures
+from satvo.controller import BenchError, bridge_process, ideal_code, ideal_trim, read_figures
 from satvo.spice import read_values, run
 
 ROOT   = Path(__file__).resolve().parent.parent
@@ -43,6 +43,13 @@ def test_ideal_trim_needs_a_step():
         ideal_trim(1e-3, 0)
 
 
+def test_bridge_process():
+    assert [bridge_process(name) for name in ("ss", "tt", "ff")] == [-1, 0, 1]
+    for name in ("sf", "SS", ""):
+        with pytest.raises(ValueError):
+            bridge_process(name)
+
+
 # ------------------------------------------------------------------------------
 # Testbench output
 # ------------------------------------------------------------------------------
@@ -75,8 +82,8 @@ def cosimulation(tmp_path_factory):
     shutil.copy(ROOT / "benches" / "controller_bridge.inc", folder)
     deck = (ROOT / "tests" / "cases" / "controller_cosim.sp").read_text()
     names = ["cal_time_1", "cal_time_2", "short_1", "short_2", "trim_1", "trim_2", "sample_cal",
-             "sample_conversion", "switched_cal_1", "switched_reset", "sample_reset", "switched_cal_2",
-             "dvalid_area"] + [f"code_{index}" for index in range(1, 6)]
+             "sample_conversion", "sample_start", "switched_cal_1", "switched_reset", "sample_reset",
+             "switched_cal_2", "dvalid_area"] + [f"code_{index}" for index in range(1, 6)]
     return read_values(run(deck, folder, "controller_cosim"), names)
 
 
@@ -107,7 +114,7 @@ def test_calibration_time_and_sequence(cosimulation):
 
 
 def test_dac_and_sample_held_low(cosimulation):
-    for name in ["switched_cal_1", "switched_reset", "sample_reset", "switched_cal_2"]:
+    for name in ["switched_cal_1", "switched_reset", "sample_reset", "sample_start", "switched_cal_2"]:
         assert cosimulation[name] == pytest.approx(0, abs=1e-6), name
 
 

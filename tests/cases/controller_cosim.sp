@@ -83,7 +83,8 @@ meas tran trim_2 find v(trim) when v(dvalid)=0.9 fall=4
 meas tran sample_cal trig v(sample) val=0.9 rise=1 targ v(sample) val=0.9 fall=1
 meas tran sample_conversion trig v(sample) val=0.9 rise=3 targ v(sample) val=0.9 fall=3
 
-* DAC held while calibrating and in reset
+* DAC and sampling switches held from power-up, while calibrating and in reset
+meas tran sample_start max v(sample) from=0 to=15.6250n
 meas tran switched_cal_1 max v(switched) from=0 to=134.3750n
 meas tran switched_reset max v(switched) from=453.1250n to=478.1250n
 meas tran sample_reset max v(sample) from=453.1250n to=478.1250n
