@@ -63,7 +63,7 @@ module controller (
     // Bit pointers
     // --------------------------------------------------------------------------
 
-    // decided is a thermometer from bit 9 down; its lowest set bit is the one
+    // decided is a thermometer from bit 9 down. Its lowest set bit is the one
     // whose decision sits in the decision flip-flop.
     logic [9:0] fresh;
     logic [9:0] steer;
