@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard design/*.sch)
 NETLISTS   := $(patsubst design/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 PYTHON     ?= python3
 
-.PHONY: all netlists rtl test clean
+.PHONY: all netlists rtl convert test clean
 
 all: netlists rtl
 
@@ -46,6 +46,10 @@ $(RTL_BUILD)/%.vvp: $(RTL) rtl/tb/%.sv
 # ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
+
+# Whole converter at the typical corner, printing its eight codes
+convert: all
+	signoff sim signoff/satvo.toml converter --corner tt --out $(BUILD)/convert
 
 test: all
 	$(PYTHON) -m pytest -q tests
