@@ -1,0 +1,80 @@
+# ==============================================================================
+# test_converter.py : schedule and figures of the converter bench
+# ==============================================================================
+
+import pytest
+
+from satvo import converter, dc
+from satvo.spice import SimulationError
+
+VDD, VREF = 1.8, 1.2
+
+
+def printed(codes, trim=31, supply=-64e-6, reference=-12e-12, cal_done_delay=0.6e-9, drop=None):
+    lines = [f"cal_done_at = {converter.edge(converter.RELEASE + converter.CAL) + cal_done_delay:.6e}",
+             f"supply_avg = {supply:.6e}", f"ref_integral = {reference:.6e}"]
+    lines += [f"trim_{bit} = {VDD * (trim >> bit & 1):.4e}" for bit in range(converter.TRIM)]
+    for index, code in enumerate(codes):
+        lines += [f"code{index}_{bit} = {VDD * (code >> bit & 1):.4e}" for bit in range(converter.BITS)]
+    return "\n".join(line for line in lines if not drop or not line.startswith(drop + " "))
+
+
+# ------------------------------------------------------------------------------
+# Schedule
+# ------------------------------------------------------------------------------
+
+def test_each_input_settles_before_its_own_sampling():
+    inputs = dc.spread_inputs(VREF)
+    pin_p, pin_n = converter.stimulus(inputs, 0.9)
+    times = [float(word[:-1]) * 1e-9 for word in pin_p.split()[0::2]]
+    for index in range(1, len(inputs)):
+        change = times[2 * index]
+        assert converter.conversion_start(converter.SETTLE + index - 1) < change
+        assert change + 1e-9 < converter.conversion_start(converter.SETTLE + index)
+
+
+def test_pins_carry_half_the_input_each_way():
+    pin_p, pin_n = converter.stimulus([0.4, -0.2], 0.9)
+    assert pin_p.split()[1] == "1.100000" and pin_n.split()[1] == "0.700000"
+    assert pin_p.split()[-1] == "0.800000" and pin_n.split()[-1] == "1.000000"
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def test_figures_from_printed_values():
+    inputs = dc.spread_inputs(VREF)
+    ideal = [round(dc.ideal_position(vin, VREF)) for vin in inputs]
+    codes, values = converter.figures(printed(ideal, trim=37), inputs, VDD, VREF)
+    assert codes == ideal
+    assert values["trim_code"] == 37
+    assert values["dc_error_lsb"] == pytest.approx(0, abs=1e-9)
+    assert values["supply_current_ua"] == pytest.approx(64)
+    assert values["ref_charge_pc"] == pytest.approx(12 / len(inputs))
+
+
+def test_codes_read_msb_first():
+    inputs = dc.spread_inputs(VREF)
+    ideal = [round(dc.ideal_position(vin, VREF)) for vin in inputs]
+    ideal[0] = 0b1000000001
+    codes, _ = converter.figures(printed(ideal), inputs, VDD, VREF)
+    assert codes[0] == 513
+
+
+@pytest.mark.parametrize("delay", [-0.5e-9, 3e-9])
+def test_calibration_off_schedule_fails(delay):
+    inputs = dc.spread_inputs(VREF)
+    ideal = [round(dc.ideal_position(vin, VREF)) for vin in inputs]
+    with pytest.raises(SimulationError):
+        converter.figures(printed(ideal, cal_done_delay=delay), inputs, VDD, VREF)
+
+
+def test_missing_bit_or_undecided_level_fails():
+    inputs = dc.spread_inputs(VREF)
+    ideal = [round(dc.ideal_position(vin, VREF)) for vin in inputs]
+    with pytest.raises(SimulationError):
+        converter.figures(printed(ideal, drop="code3_4"), inputs, VDD, VREF)
+    text = "\n".join("code2_0 = 9.0000e-01" if line.startswith("code2_0 ") else line for line in printed(ideal).split("\n"))
+    with pytest.raises(ValueError):
+        converter.figures(text, inputs, VDD, VREF)
