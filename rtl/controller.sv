@@ -26,6 +26,7 @@ module controller (
     localparam logic [3:0] LAST_SAMPLE   = 4'd4;
     localparam logic [3:0] FIRST_DECIDE  = 4'd5;
     localparam logic [3:0] LAST_CYCLE    = 4'd15;
+    localparam logic [3:0] SEARCH_START  = 4'd7;
 
     // --------------------------------------------------------------------------
     // Reset synchroniser
@@ -107,17 +108,20 @@ module controller (
             case (state)
 
                 // input common mode onto the top plates
+                // SHORT settles for two cycles before the first trial, because it
+                // starts from the sampled input, up to 1.05 V apart, at the slow corner.
                 CAL_SAMPLE: begin
                     cycle <= cycle + 4'd1;
-                    if (cycle == FIRST_DECIDE) begin
-                        sample  <= 1'b0;
-                        short   <= 1'b1;
+                    if (cycle == SEARCH_START) begin
                         state   <= CAL_SEARCH;
                         sar     <= 10'b10_0000_0000;
                         decided <= 10'b10_0000_0000;
                         step    <= 5'd0;
                         ones    <= 4'd0;
-                    end else begin
+                    end else if (cycle == FIRST_DECIDE) begin
+                        sample  <= 1'b0;
+                        short   <= 1'b1;
+                    end else if (cycle < FIRST_DECIDE) begin
                         sample <= 1'b1;
                     end
                 end

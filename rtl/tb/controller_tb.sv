@@ -122,6 +122,9 @@ module controller_tb;
             check(b == 0, $sformatf("search ended at bit %0d", b));
     endtask
 
+    localparam integer SETTLE = 2;
+    integer settled = 0;
+
     always @(posedge clk) begin
         logic [5:0] shown;
         bit         taken;
@@ -132,8 +135,14 @@ module controller_tb;
         #1;
         if (!rst_n) begin
             searching = 0;
+            settled   = 0;
+        end else if (!searching && short && !cal_done && settled < SETTLE) begin
+            // the top plates settle on SHORT with the trim code at zero
+            check(trim == 6'd0, $sformatf("trim code %0d while SHORT settles", trim));
+            settled += 1;
         end else if (!searching && short && !cal_done) begin
             searching   = 1;
+            settled     = 0;
             trial_code  = trim;
             trial_bit   = lowest_one(trim);
             trial_ones  = 0;
@@ -244,7 +253,7 @@ module controller_tb;
             #1;
         end
         took_ns = ($realtime - released - 1) / 1000.0;
-        check(cycles == 8 + 6 * (long_run ? 17 : 2),
+        check(cycles == 10 + 6 * (long_run ? 17 : 2),
               $sformatf("calibration took %0d edges with runlen16 %b", cycles, long_run));
         check(!short && sample, "conversion did not start with calibration done");
         if (sigma_mv == 0.0)
