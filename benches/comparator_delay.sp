@@ -1,0 +1,111 @@
+comparator decision time
+* ==============================================================================
+* comparator_delay.sp : decision time about the trip point
+* ==============================================================================
+.include $ROOT/build/xschem/comparator.spice
+
+* ------------------------------------------------------------------------------
+* Stimulus
+* ------------------------------------------------------------------------------
+* Cycle one takes vpre, so the SR latch holds the opposite decision; cycle two
+* takes vd and is timed from its falling CLK edge at 7.3 ns. The low phase of
+* cycle two is tlow, long during the search so that tiny inputs resolve.
+.param code = 32
+.param vd   = 0
+.param vpre = 0
+.param tlow = 3.025n
+.csparam half = {vdd/2}
+
+vdd   vdd   0  {vdd}
+vinp  sinp  0  pwl(0 {vcm+vpre/2} 5n {vcm+vpre/2} 5.1n {vcm+vd/2})
+vinn  sinn  0  pwl(0 {vcm-vpre/2} 5n {vcm-vpre/2} 5.1n {vcm-vd/2})
+rinp  sinp  inp  50
+rinn  sinn  inn  50
+ctopp inp   0  1.4p
+ctopn inn   0  1.4p
+
+vclk  sclk  0  pwl(0 {vdd} 1n {vdd} 1.1n 0 4.125n 0 4.225n {vdd} 7.25n {vdd} 7.35n 0
++                  {7.25n+tlow} 0 {7.35n+tlow} {vdd})
+rclk  sclk  clk  10
+
+vt5   t5    0  {vdd*(floor(code/32)-2*floor(code/64))}
+vt4   t4    0  {vdd*(floor(code/16)-2*floor(code/32))}
+vt3   t3    0  {vdd*(floor(code/8)-2*floor(code/16))}
+vt2   t2    0  {vdd*(floor(code/4)-2*floor(code/8))}
+vt1   t1    0  {vdd*(floor(code/2)-2*floor(code/4))}
+vt0   t0    0  {vdd*(code-2*floor(code/2))}
+
+xdut  vdd 0 clk inp inn t5 t4 t3 t2 t1 t0 outp outn comparator
+
+* capture flip-flop input estimate
+cloadp outp 0 3f
+cloadn outn 0 3f
+
+.control
+set num_threads=1
+save v(clk) v(outp) v(outn) i(vdd)
+
+* ------------------------------------------------------------------------------
+* Trip point at code 32
+* ------------------------------------------------------------------------------
+let lo = -40m
+let hi = 40m
+let k = 0
+alterparam tlow = 20n
+while k < 15
+  let mid = (lo + hi) / 2
+  alterparam vd = $&mid
+  alterparam vpre = $&mid
+  reset
+  tran 10p 27n
+  meas tran decision find v(outp) at=27n
+  set level = "$&decision"
+  setplot const
+  if $level > $&half
+    let hi = mid
+  else
+    let lo = mid
+  end
+  let k = k + 1
+end
+let trip = (lo + hi) / 2
+let trip_mv = trip * 1e3
+echo "trip_mv = $&trip_mv"
+
+* ------------------------------------------------------------------------------
+* Decision time at trip +/- overdrive, slower side
+* ------------------------------------------------------------------------------
+alterparam tlow = 3.025n
+foreach overdrive 1m 0.25m
+  let up = trip + $overdrive
+  let preset = trip - 30m
+  alterparam vd = $&up
+  alterparam vpre = $&preset
+  reset
+  tran 10p 11n
+  meas tran rising trig v(clk) val=$&half fall=1 td=7n targ v(outp) val=$&half rise=1 td=7n
+  set slow_rise = "$&rising"
+  setplot const
+
+  let down = trip - $overdrive
+  let preset = trip + 30m
+  alterparam vd = $&down
+  alterparam vpre = $&preset
+  reset
+  tran 10p 11n
+  meas tran falling trig v(clk) val=$&half fall=1 td=7n targ v(outp) val=$&half fall=1 td=7n
+  set slow_fall = "$&falling"
+  setplot const
+
+  let slower = $slow_rise * 1e9
+  if $slow_fall > $slow_rise
+    let slower = $slow_fall * 1e9
+  end
+  if $overdrive = 1m
+    echo "decision_time_ns = $&slower"
+  else
+    echo "decision_time_250uv_ns = $&slower"
+  end
+end
+.endc
+.end
