@@ -1,0 +1,129 @@
+comparator trim DAC step and range
+* ==============================================================================
+* trim.sp : trim DAC step and range from input trip points
+* ==============================================================================
+.include $ROOT/build/xschem/comparator.spice
+
+* ------------------------------------------------------------------------------
+* Stimulus
+* ------------------------------------------------------------------------------
+* One evaluation, 6 ns long so that inputs of a few microvolts resolve.
+.param code = 32
+.param vd   = 0
+.csparam half = {vdd/2}
+
+vdd   vdd   0  {vdd}
+vinp  sinp  0  {vcm+vd/2}
+vinn  sinn  0  {vcm-vd/2}
+rinp  sinp  inp  50
+rinn  sinn  inn  50
+ctopp inp   0  1.4p
+ctopn inn   0  1.4p
+
+vclk  sclk  0  pwl(0 {vdd} 1n {vdd} 1.1n 0)
+rclk  sclk  clk  10
+
+vt5   t5    0  {vdd*(floor(code/32)-2*floor(code/64))}
+vt4   t4    0  {vdd*(floor(code/16)-2*floor(code/32))}
+vt3   t3    0  {vdd*(floor(code/8)-2*floor(code/16))}
+vt2   t2    0  {vdd*(floor(code/4)-2*floor(code/8))}
+vt1   t1    0  {vdd*(floor(code/2)-2*floor(code/4))}
+vt0   t0    0  {vdd*(code-2*floor(code/2))}
+
+xdut  vdd 0 clk inp inn t5 t4 t3 t2 t1 t0 outp outn comparator
+
+* capture flip-flop input estimate
+cloadp outp 0 3f
+cloadn outn 0 3f
+
+* The SR latch starts holding a zero. Left to the operating point it sits
+* metastable and biases the first decision by about half a millivolt.
+.ic v(outp)=0 v(outn)={vdd}
+
+.control
+set num_threads=1
+save v(outp)
+
+* ------------------------------------------------------------------------------
+* Trip points
+* ------------------------------------------------------------------------------
+* Codes 0, 31, 32, 33 and 63, and both sides of every carry into bits 2 to 5.
+* Each search starts from the last trip point, over at most 1.5 mV a code.
+let trips = vector(64) * 0
+let previous = 0
+let last = -40m
+let missed = 0
+foreach c 0 3 4 7 8 11 12 15 16 19 20 23 24 27 28 31 32 33 35 36 39 40 43 44 47 48 51 52 55 56 59 60 63
+  alterparam code = $c
+  let lo0 = last - 1m
+  let hi0 = last + 1.5m * ($c - previous) + 1m
+  if $c = 0
+    let lo0 = -40m
+    let hi0 = 0
+  end
+  let lo = lo0
+  let hi = hi0
+  let k = 0
+  while k < 12
+    let mid = (lo + hi) / 2
+    alterparam vd = $&mid
+    reset
+    tran 20p 7n
+    meas tran decision find v(outp) at=7n
+    set level = "$&decision"
+    setplot const
+    if $level > $&half
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let k = k + 1
+  end
+  if lo = lo0 | hi = hi0
+    let missed = missed + 1
+  end
+  let trips[$c] = (lo + hi) / 2
+  let last = trips[$c]
+  let previous = $c
+end
+if missed > 0
+  echo "trim search left its bracket at $&missed codes"
+  quit 1
+end
+
+* ------------------------------------------------------------------------------
+* Largest step, range about mid code
+* ------------------------------------------------------------------------------
+let step = abs(trips[33] - trips[32])
+let least = trips[33] - trips[32]
+let k = 1
+while k < 16
+  let upper = 4 * k
+  let lower = upper - 1
+  let change = trips[$&upper] - trips[$&lower]
+  if abs(change) > step
+    let step = abs(change)
+  end
+  if change < least
+    let least = change
+  end
+  let k = k + 1
+end
+
+* The trim zero lies between codes 31 and 32.
+let zero = (trips[31] + trips[32]) / 2
+let range = trips[63] - zero
+if zero - trips[0] < range
+  let range = zero - trips[0]
+end
+
+let step_mv = step * 1e3
+let least_step_mv = least * 1e3
+let range_mv = range * 1e3
+let offset_mv = zero * 1e3
+echo "step_mv = $&step_mv"
+echo "least_step_mv = $&least_step_mv"
+echo "range_mv = $&range_mv"
+echo "trim_zero_mv = $&offset_mv"
+.endc
+.end
