@@ -40,6 +40,7 @@ xdut  vdd 0 clk inp inn t5 t4 t3 t2 t1 t0 outp outn comparator
 * capture flip-flop input estimate
 cloadp outp 0 3f
 cloadn outn 0 3f
+.ic v(outp)=0 v(outn)={vdd}
 
 .control
 set num_threads=1
@@ -75,6 +76,8 @@ echo "trip_mv = $&trip_mv"
 * ------------------------------------------------------------------------------
 * Decision time at trip +/- overdrive, slower side
 * ------------------------------------------------------------------------------
+* The supply current is averaged over the first clock period of the falling
+* case, whose decision toggles the SR latch.
 alterparam tlow = 3.025n
 foreach overdrive 1m 0.25m
   let up = trip + $overdrive
@@ -94,7 +97,9 @@ foreach overdrive 1m 0.25m
   reset
   tran 10p 11n
   meas tran falling trig v(clk) val=$&half fall=1 td=7n targ v(outp) val=$&half fall=1 td=7n
+  meas tran supply avg i(vdd) from=1.05n to=7.3n
   set slow_fall = "$&falling"
+  set drawn = "$&supply"
   setplot const
 
   let slower = $slow_rise * 1e9
@@ -102,6 +107,8 @@ foreach overdrive 1m 0.25m
     let slower = $slow_fall * 1e9
   end
   if $overdrive = 1m
+    let current_ua = -1e6 * $drawn
+    echo "current_ua = $&current_ua"
     echo "decision_time_ns = $&slower"
   else
     echo "decision_time_250uv_ns = $&slower"
