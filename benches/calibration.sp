@@ -8,13 +8,13 @@ comparator offset calibration by sign search
 * Stimulus
 * ------------------------------------------------------------------------------
 * Offsets are trip points, the differential input at which the decision flips.
-.param common = {vcm}
-.param vd    = 0
-.param code  = 32
-.param tlow  = 3.025n
-.csparam half = {vdd/2}
-.csparam supply = {vdd}
-.csparam centre = {vcm}
+.param    common = {vcm}
+.param    vd     = 0
+.param    code   = 32
+.param    tlow   = 3.025n
+.csparam  half   = {vdd/2}
+.csparam  supply = {vdd}
+.csparam  centre = {vcm}
 
 vdd   vdd   0  {vdd}
 vinp  sinp  0  {common+vd/2}
@@ -56,7 +56,7 @@ save v(outp)
 * ------------------------------------------------------------------------------
 * Sign search clocked at 160 MHz
 * ------------------------------------------------------------------------------
-* Inputs are shorted at the common mode. Each capture edge reads the SR latch,
+* Both inputs sit at the common mode. Each capture edge reads the SR latch,
 * clears the trial bit on a zero and sets the next bit, as the controller does.
 * Searches run at the corner's common mode, then at 0.8 V and at 1.0 V.
 let levels = vector(3)

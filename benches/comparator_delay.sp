@@ -10,11 +10,11 @@ comparator decision time
 * Cycle one takes vpre, so the SR latch holds the opposite decision; cycle two
 * takes vd and is timed from its falling CLK edge at 7.3 ns. The low phase of
 * cycle two is tlow, long during the search so that tiny inputs resolve.
-.param code = 32
-.param vd   = 0
-.param vpre = 0
-.param tlow = 3.025n
-.csparam half = {vdd/2}
+.param    code = 32
+.param    vd   = 0
+.param    vpre = 0
+.param    tlow = 3.025n
+.csparam  half = {vdd/2}
 
 vdd   vdd   0  {vdd}
 vinp  sinp  0  pwl(0 {vcm+vpre/2} 5n {vcm+vpre/2} 5.1n {vcm+vd/2})

@@ -7,9 +7,9 @@ comparator input-referred noise estimate
 * ngspice's KLU solver gives wrong .noise results.
 .options sparse
 
-.param vfire = 1.3
-.csparam half = {vdd/2}
-.csparam start = {0.1*vdd}
+.param    vfire = 1.3
+.csparam  half  = {vdd/2}
+.csparam  start = {0.1*vdd}
 
 vdd   vdd   0  {vdd}
 

@@ -8,9 +8,9 @@ comparator trim DAC step and range
 * Stimulus
 * ------------------------------------------------------------------------------
 * One evaluation, 6 ns long so that inputs of a few microvolts resolve.
-.param code = 32
-.param vd   = 0
-.csparam half = {vdd/2}
+.param    code = 32
+.param    vd   = 0
+.csparam  half = {vdd/2}
 
 vdd   vdd   0  {vdd}
 vinp  sinp  0  {vcm+vd/2}
