@@ -107,6 +107,17 @@ tran {STEP:.3e} {stop:.6e}
 """
 
 
+def calibration_deck(header, netlist, vdd, vcm, vref):
+    """The calibration bench's sign search on the comparator alone, with the corner's parameters set last."""
+    lines = (ROOT / "benches" / "calibration.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()
+    include = f".include {ROOT}/build/xschem/comparator.spice"
+    if include not in lines:
+        raise spice.SimulationError("the calibration bench no longer includes the comparator as expected")
+    body = [".include levels.spice" if line == include else line for line in lines[1:] if line.strip().lower() != ".end"]
+    return "\n".join(["Satvo comparator sign search without mismatch", f".include {header}", f".include {netlist}", *body,
+                      f".param vdd={vdd} vref={vref} vcm={vcm}", ".end", ""])
+
+
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
@@ -145,6 +156,10 @@ def main():
 
     text = spice.run(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], inputs, process, vdd, vcm, vref), folder, "converter")
     codes, values = figures(text, inputs, vdd, vref)
+    reference = spice.read_values(spice.run(calibration_deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, vcm, vref),
+                                            folder, "calibration"), ["trim_code"])["trim_code"]
+    values["trim_code_reference"] = reference
+    values["trim_code_error"] = abs(values["trim_code"] - reference)
     for index, (vin, code) in enumerate(zip(inputs, codes)):
         print(f"input{index + 1} = {vin:.6f}")
         print(f"code{index + 1} = {code}")

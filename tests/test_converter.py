@@ -78,3 +78,13 @@ def test_missing_bit_or_undecided_level_fails():
     text = "\n".join("code2_0 = 9.0000e-01" if line.startswith("code2_0 ") else line for line in printed(ideal).split("\n"))
     with pytest.raises(ValueError):
         converter.figures(text, inputs, VDD, VREF)
+
+
+def test_calibration_deck_takes_the_corner_last():
+    text = converter.calibration_deck("header.spice", "cells.spice", 1.7, 0.8, 1.2)
+    lines = text.splitlines()
+    assert lines[1:3] == [".include header.spice", ".include cells.spice"]
+    assert ".include levels.spice" in lines
+    assert not any("comparator.spice" in line for line in lines)
+    assert lines[-2:] == [".param vdd=1.7 vref=1.2 vcm=0.8", ".end"]
+    assert lines.count(".end") == 1
