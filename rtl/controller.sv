@@ -26,7 +26,7 @@ module controller (
     localparam logic [3:0] LAST_SAMPLE   = 4'd4;
     localparam logic [3:0] FIRST_DECIDE  = 4'd5;
     localparam logic [3:0] LAST_CYCLE    = 4'd15;
-    localparam logic [3:0] SEARCH_START  = 4'd7;
+    localparam logic [3:0] SEARCH_START  = 4'd11;
 
     // --------------------------------------------------------------------------
     // Reset synchroniser
@@ -108,8 +108,9 @@ module controller (
             case (state)
 
                 // input common mode onto the top plates
-                // SHORT settles for two cycles before the first trial, because it
-                // starts from the sampled input, up to 1.05 V apart, at the slow corner.
+                // SHORT settles for six cycles before the first trial, because it
+                // starts from the sampled input, up to 1.05 V apart, and the short
+                // switch has a time constant near 4 ns at the slow corner.
                 CAL_SAMPLE: begin
                     cycle <= cycle + 4'd1;
                     if (cycle == SEARCH_START) begin

@@ -17,8 +17,8 @@ STEP   = 0.75e-3
 
 # Stand-in of tests/cases/controller_cosim.sp: offsets and inputs of its two runs.
 RUNS = [
-    {"offset": 5.0e-3,  "inputs": [0.3002, -0.7512, 1.0013], "edges": 10 + 6 * 2},
-    {"offset": -7.3e-3, "inputs": [-0.0021, 0.4507],         "edges": 10 + 6 * 17},
+    {"offset": 5.0e-3,  "inputs": [0.3002, -0.7512, 1.0013], "edges": 14 + 6 * 2},
+    {"offset": -7.3e-3, "inputs": [-0.0021, 0.4507],         "edges": 14 + 6 * 17},
 ]
 
 

@@ -122,7 +122,7 @@ module controller_tb;
             check(b == 0, $sformatf("search ended at bit %0d", b));
     endtask
 
-    localparam integer SETTLE = 2;
+    localparam integer SETTLE = 6;
     integer settled = 0;
 
     always @(posedge clk) begin
@@ -253,7 +253,7 @@ module controller_tb;
             #1;
         end
         took_ns = ($realtime - released - 1) / 1000.0;
-        check(cycles == 10 + 6 * (long_run ? 17 : 2),
+        check(cycles == 14 + 6 * (long_run ? 17 : 2),
               $sformatf("calibration took %0d edges with runlen16 %b", cycles, long_run));
         check(!short && sample, "conversion did not start with calibration done");
         if (sigma_mv == 0.0)

@@ -18,19 +18,19 @@ vclock    clk     0 pulse(0 {vdd} 0 100p 100p 3.0250n 6.2500n)
 
 * Reset is released at a falling edge, asserted again in a conversion, and the
 * run length goes from one to sixteen while it is held.
-vreset    rst_n   0 pwl(0 0 15.6250n 0 15.7250n {vdd} 464.3750n {vdd} 464.4750n 0
-+ 503.1250n 0 503.2250n {vdd})
-vrun      runlen16 0 pwl(0 0 468.7500n 0 468.8500n {vdd})
+vreset    rst_n   0 pwl(0 0 15.6250n 0 15.7250n {vdd} 489.3750n {vdd} 489.4750n 0
++ 528.1250n 0 528.2250n {vdd})
+vrun      runlen16 0 pwl(0 0 493.7500n 0 493.8500n {vdd})
 
 * ------------------------------------------------------------------------------
 * Converter stand-in
 * ------------------------------------------------------------------------------
 
 * differential input, and comparator offset of +5.0 mV, then -7.3 mV
-vinput    vin     0 pwl( 0.0000n 0.0 159.3750n 0.0 159.4750n 0.3002 259.3750n 0.3002
-+ 259.4750n -0.7512 359.3750n -0.7512 359.4750n 1.0013 1196.8750n 1.0013 1196.9750n -0.0021
-+ 1296.8750n -0.0021 1296.9750n 0.4507)
-voffset   offset  0 pwl(0 5.0m 468.7500n 5.0m 468.8500n -7.3m)
+vinput    vin     0 pwl( 0.0000n 0.0 184.3750n 0.0 184.4750n 0.3002 284.3750n 0.3002
++ 284.4750n -0.7512 384.3750n -0.7512 384.4750n 1.0013 1246.8750n 1.0013 1246.9750n -0.0021
++ 1346.8750n -0.0021 1346.9750n 0.4507)
+voffset   offset  0 pwl(0 5.0m 493.7500n 5.0m 493.8500n -7.3m)
 
 * Top plates joined by SHORT see no input. The trim code moves the trip point by
 * (code - 31.5) steps, so codes 31 and 32 straddle zero.
@@ -69,7 +69,7 @@ bswitched switched 0 v =
 .control
 set num_threads=1
 save v(rst_n) v(sample) v(short) v(dvalid) v(cal_done) v(code) v(trim) v(switched)
-tran 5p 1412.5000n
+tran 5p 1462.5000n
 
 * calibration from reset release
 meas tran cal_time_1 trig v(rst_n) val=0.9 rise=1 targ v(cal_done) val=0.9 rise=1
@@ -85,10 +85,10 @@ meas tran sample_conversion trig v(sample) val=0.9 rise=3 targ v(sample) val=0.9
 
 * DAC and sampling switches held from power-up, while calibrating and in reset
 meas tran sample_start max v(sample) from=0 to=15.6250n
-meas tran switched_cal_1 max v(switched) from=0 to=146.8750n
-meas tran switched_reset max v(switched) from=465.6250n to=503.1250n
-meas tran sample_reset max v(sample) from=465.6250n to=503.1250n
-meas tran switched_cal_2 max v(switched) from=503.1250n to=1184.3750n
+meas tran switched_cal_1 max v(switched) from=0 to=171.8750n
+meas tran switched_reset max v(switched) from=490.6250n to=528.1250n
+meas tran sample_reset max v(sample) from=490.6250n to=528.1250n
+meas tran switched_cal_2 max v(switched) from=528.1250n to=1234.3750n
 
 * codes and strobes
 meas tran code_1 find v(code) when v(dvalid)=0.9 fall=1
@@ -96,6 +96,6 @@ meas tran code_2 find v(code) when v(dvalid)=0.9 fall=2
 meas tran code_3 find v(code) when v(dvalid)=0.9 fall=3
 meas tran code_4 find v(code) when v(dvalid)=0.9 fall=4
 meas tran code_5 find v(code) when v(dvalid)=0.9 fall=5
-meas tran dvalid_area integ v(dvalid) from=0 to=1412.5000n
+meas tran dvalid_area integ v(dvalid) from=0 to=1462.5000n
 .endc
 .end
