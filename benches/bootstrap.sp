@@ -7,6 +7,8 @@ bootstrap: device stress and on-resistance of the sampling switch
 * Stimulus
 * ------------------------------------------------------------------------------
 * A 2.5 MHz full-scale sine peaks inside the second and fourth sampling windows.
+* SAMPLE has the 50 ps edges of the controller's output bridges, because the
+* Miller overshoot of the SAMPLE buffer sets the worst stress.
 * The on-resistance runs hold SAMPLE high, park VINP at one level and pull
 * 100 uA from the output.
 
@@ -16,7 +18,7 @@ bootstrap: device stress and on-resistance of the sampling switch
 .param level    = 0.2
 .param itest    = 100u
 .param period   = 100n
-.param width    = {31.25n - 0.1n + ron_mode * 1u}
+.param width    = {31.25n - 0.05n + ron_mode * 1u}
 
 vddb  vddb  0 {vdd}
 vddd  vddd  0 {vdd}
@@ -28,7 +30,7 @@ vinn  sinn  0 dc 0 sin({vcm} {-amp * (1 - ron_mode)} {fin})
 rinp  sinp  inp 50
 rinn  sinn  inn 50
 
-vsmp  ssmp  0 pulse(0 {vdd} 90n 100p 100p {width} {period})
+vsmp  ssmp  0 pulse(0 {vdd} 90n 50p 50p {width} {period})
 rsmp  ssmp  smp 50
 
 itst  outp  0 pulse(0 {ron_mode * itest} 110n 1n 1n 1 1)

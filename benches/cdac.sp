@@ -26,11 +26,11 @@ rsmp  ssmp  smp 50
 * DAC controls
 * ------------------------------------------------------------------------------
 * First conversion: UP[8] at 60 ns, UP[0] at 70 ns and SHORT at 80 ns, all
-* released at 95 ns. Second conversion: one decision a cycle from 157.5 ns,
+* released at 115 ns. Second conversion: one decision a cycle from 157.5 ns,
 * alternating UP and DN, released at 213.75 ns.
 
 .param tr = 50p
-vup8  cup8  0 pwl(0 0 60n 0 {60n + tr} {vdd} 95n {vdd} {95n + tr} 0 157.5n 0 {157.5n + tr} {vdd} 213.75n {vdd} {213.75n + tr} 0)
+vup8  cup8  0 pwl(0 0 60n 0 {60n + tr} {vdd} 115n {vdd} {115n + tr} 0 157.5n 0 {157.5n + tr} {vdd} 213.75n {vdd} {213.75n + tr} 0)
 vdn7  cdn7  0 pwl(0 0 163.75n 0 {163.75n + tr} {vdd} 213.75n {vdd} {213.75n + tr} 0)
 vup6  cup6  0 pwl(0 0 170n 0 {170n + tr} {vdd} 213.75n {vdd} {213.75n + tr} 0)
 vdn5  cdn5  0 pwl(0 0 176.25n 0 {176.25n + tr} {vdd} 213.75n {vdd} {213.75n + tr} 0)
@@ -38,8 +38,8 @@ vup4  cup4  0 pwl(0 0 182.5n 0 {182.5n + tr} {vdd} 213.75n {vdd} {213.75n + tr} 
 vdn3  cdn3  0 pwl(0 0 188.75n 0 {188.75n + tr} {vdd} 213.75n {vdd} {213.75n + tr} 0)
 vup2  cup2  0 pwl(0 0 195n 0 {195n + tr} {vdd} 213.75n {vdd} {213.75n + tr} 0)
 vdn1  cdn1  0 pwl(0 0 201.25n 0 {201.25n + tr} {vdd} 213.75n {vdd} {213.75n + tr} 0)
-vup0  cup0  0 pwl(0 0 70n 0 {70n + tr} {vdd} 95n {vdd} {95n + tr} 0 207.5n 0 {207.5n + tr} {vdd} 213.75n {vdd} {213.75n + tr} 0)
-vsht  csht  0 pwl(0 0 80n 0 {80n + tr} {vdd} 95n {vdd} {95n + tr} 0)
+vup0  cup0  0 pwl(0 0 70n 0 {70n + tr} {vdd} 115n {vdd} {115n + tr} 0 207.5n 0 {207.5n + tr} {vdd} 213.75n {vdd} {213.75n + tr} 0)
+vsht  csht  0 pwl(0 0 80n 0 {80n + tr} {vdd} 115n {vdd} {115n + tr} 0)
 rup8  cup8  up8 50
 rdn7  cdn7  dn7 50
 rup6  cup6  up6 50
@@ -128,7 +128,7 @@ echo "tau_ns = $&tau_ns"
 let residue = abs(diff) / half_lsb
 let control = v(sht) / vdd_pin
 meas tran short_edge when control=0.5 rise=1
-meas tran shorted when residue=1 fall=last from=80n to=94n
+meas tran shorted when residue=1 fall=last from=80n to=114n
 let short_ns = (shorted - short_edge) * 1e9
 echo "short_ns = $&short_ns"
 

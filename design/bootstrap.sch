@@ -20,7 +20,7 @@ C {devices/ipin.sym} -200 -210 0 0 {name=p4 lab=VIN}
 C {devices/opin.sym} -200 -180 0 0 {name=p5 lab=VOUT}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -200 0 0 {name=MI1P
 L=0.15
-W=2
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 120 -170 0 0 {name=l3 sig_type=std_logic lab=sampleb}
 C {devices/lab_pin.sym} 120 -200 0 0 {name=l4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -100 0 0 {name=MI1N
 L=0.15
-W=1
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -54,7 +54,9 @@ C {devices/lab_pin.sym} 120 -130 0 0 {name=l5 sig_type=std_logic lab=sampleb}
 C {devices/lab_pin.sym} 80 -100 0 0 {name=l6 sig_type=std_logic lab=SAMPLE}
 C {devices/lab_pin.sym} 120 -70 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 -100 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {W=1 u / 2 u: input buffer} 60 -40 0 0 0.22 0.22 {}
+T {W=0.42 u / 0.84 u: a small input stage under a
+large fanout keeps the Miller overshoot of
+sampleb under 50 mV with 50 ps SAMPLE edges} 60 -40 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=MI2P
 L=0.15
 W=4
@@ -318,7 +320,7 @@ T {W=8 u: cb follows VIN
 within 0.2 ns} 1040 200 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 150 0 0 {name=MSW
 L=0.5
-W=80
+W=64
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -334,5 +336,5 @@ C {devices/lab_pin.sym} 1320 120 0 0 {name=l53 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 1280 150 0 0 {name=l54 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 1320 180 0 0 {name=l55 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 1320 150 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {W=80 u: under 150 ohm at 1.6 V, ss_cold;
-its 36 fF on VOUT is most of alpha's loss} 1340 200 0 0 0.22 0.22 {}
+T {W=64 u: about 120 ohm at 1.6 V, ss_cold.
+Its 29 fF on VOUT is most of alpha's loss.} 1340 200 0 0 0.22 0.22 {}

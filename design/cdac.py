@@ -41,10 +41,10 @@ BUFFER_MIN = ((0.42, 0.84), (0.42, 0.84))
 
 TOP_WIRE_FF    = 15     # top-plate routing over one array
 DECAP_COUNT    = 14     # 30 um x 30 um MIM squares on VREF
-SHORT_N_WIDTH  = 1.0
-SHORT_P_WIDTH  = 1.0
+SHORT_N_WIDTH  = 3.0
+SHORT_P_WIDTH  = 3.0
 
-PORTS = (["VDD", "VSS", "VREF", "TOPP", "TOPN", "UP[8:0]", "DN[8:0]", "SHORT"])
+PORTS = ["VDD", "VSS", "VREF", "TOPP", "TOPN", "UP[8:0]", "DN[8:0]", "SHORT"]
 PORT_KIND = {"VDD": "iopin", "VSS": "iopin", "VREF": "iopin",
              "TOPP": "iopin", "TOPN": "iopin"}
 
@@ -136,8 +136,10 @@ def bit_slice(sheet, bit, x):
     first, second = BUFFER.get(bit, BUFFER_MIN)
     pwidth, fingers, nwidth = DRIVER[bit]
     sheet.text(x - 40, -260, f"bit {bit}, {units} + {units} units a side")
-    sheet.text(x - 40, -220, f"driver P {pwidth} um, N {nwidth} um: "
-               f"tau near 0.2 ns at ss_cold, cap-high", 0.22)
+    sheet.text(x - 40, -220, f"drivers P {pwidth} u, N {nwidth} u: 0.32 u of PMOS a unit "
+               f"holds tau under 0.2 ns at ss_cold, cap-high", 0.22)
+    sheet.text(x - 40, -190, f"buffers N/P {first[0]}/{first[1]} u, then {second[0]}/{second[1]} u, "
+               f"sized for the driver gates", 0.22)
 
     for control, y in (("UP", 0), ("DN", 500)):
         low = control.lower()
@@ -180,8 +182,8 @@ def short_and_decoupling(sheet, x):
     sheet.inverter("MBS2", x - 60, 0, BUFFER_MIN[1], "VDD", "VDD", "shortb", "shortt")
     sheet.fet("nfet_01v8_lvt", "MSN", x + 100, 0, SHORT_N_WIDTH, 1, "TOPP", "shortt", "TOPN", "VSS")
     sheet.fet("pfet_01v8_lvt", "MSP", x + 100, 150, SHORT_P_WIDTH, 1, "TOPN", "shortb", "TOPP", "VDD")
-    sheet.text(x + 150, 40, "small low-Vt gate: it only equalises the plates "
-               "over the trim search, and its drain loads alpha", 0.22)
+    sheet.text(x + 150, 40, "3 u low-Vt pair: plates equal within a few cycles, "
+               "while its drains cost alpha only 3 fF", 0.22)
 
     sheet.mim("CDECAP", x + 100, 500, DECAP_COUNT, "VREF", "VSS", side=30)
     sheet.text(x + 150, 540, f"{DECAP_COUNT} x 900 um2: over 20 pF at cap-low", 0.22)
