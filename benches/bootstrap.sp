@@ -84,6 +84,17 @@ let worst = vecmax(stress)
 echo "worst_stress_v = $&worst"
 
 meas tran gate_max_v max v(xp.gate) from=90n to=500n
+
+* Turn-on: SAMPLE edge to 90 % of the boosted gate-source voltage, second window
+meas tran vdd_pin find v(vddb) at=1n
+let sample_level = v(smp) / vdd_pin
+meas tran sample_edge when sample_level=0.5 rise=2
+let boost = v(xp.gate) - v(inp)
+meas tran boost_end find boost at=215n
+let boost_level = boost / boost_end
+meas tran boosted when boost_level=0.9 rise=1 from=190n to=215n
+let turn_on_ns = (boosted - sample_edge) * 1e9
+echo "turn_on_ns = $&turn_on_ns"
 meas tran charge_c integ i(vddb) from=100n to=500n
 let supply_ua = -charge_c / 400n / 2 * 1e6
 echo "supply_ua = $&supply_ua"

@@ -208,7 +208,8 @@ C {devices/lab_pin.sym} 1020 -230 0 0 {name=l29 sig_type=std_logic lab=ct}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l30 sig_type=std_logic lab=xg}
 C {devices/lab_pin.sym} 1020 -170 0 0 {name=l31 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 1020 -200 0 0 {name=l32 sig_type=std_logic lab=ct}
-T {W=16 u: gate boosted within 1 ns} 1040 -150 0 0 0.22 0.22 {}
+T {W=16 u: gate boosted 3 ns after SAMPLE
+at ss_cold, 28 ns ahead of the sampling edge} 1040 -150 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 -50 0 0 {name=MGD
 L=0.5
 W=10
