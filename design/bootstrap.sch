@@ -252,9 +252,7 @@ T {W=2 u: lifts xg at once when SAMPLE falls, so that
 MTOP opens before MGD can drain CBOOT through it} 1240 -260 0 0 0.22 0.22 {}
 C {devices/capa.sym} 1200 -50 0 0 {name=CWG
 m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
+value=5f}
 C {devices/lab_pin.sym} 1200 -80 0 0 {name=l37 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 1200 -20 0 0 {name=l38 sig_type=std_logic lab=VSS}
 T {wire load estimate} 1220 -40 0 0 0.22 0.22 {}
@@ -265,17 +263,13 @@ T {32 u x 32 u: about 2 pF, ten times
 the load on gate, so Vgs stays near VDD} 520 100 0 0 0.22 0.22 {}
 C {devices/capa.sym} 450 50 0 0 {name=CWT
 m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
+value=5f}
 C {devices/lab_pin.sym} 450 20 0 0 {name=l41 sig_type=std_logic lab=ct}
 C {devices/lab_pin.sym} 450 80 0 0 {name=l42 sig_type=std_logic lab=VSS}
 T {wire load estimate} 360 90 0 0 0.22 0.22 {}
 C {devices/capa.sym} 600 250 0 0 {name=CWB
 m=1
-value=30f
-footprint=1206
-device="ceramic capacitor"}
+value=30f}
 C {devices/lab_pin.sym} 600 220 0 0 {name=l43 sig_type=std_logic lab=cb}
 C {devices/lab_pin.sym} 600 280 0 0 {name=l44 sig_type=std_logic lab=VSS}
 T {bottom plate and wire load estimate} 620 260 0 0 0.22 0.22 {}

@@ -118,7 +118,7 @@ class Sheet:
 
     def wire_load(self, name, x, y, net, femto):
         self.place("devices/capa.sym", "capa", x, y,
-                   f"name={name}\nm=1\nvalue={femto}f\nfootprint=1206\ndevice=\"ceramic capacitor\"",
+                   f"name={name}\nm=1\nvalue={femto}f",
                    {"p": net, "m": "VSS"})
         self.text(x + 20, y + 40, "wire load estimate", 0.25)
 

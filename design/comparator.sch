@@ -44,9 +44,7 @@ C {devices/lab_pin.sym} 20 100 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {comparator clock buffer, inverting} 60 120 0 0 0.2 0.2 {}
 C {devices/capa.sym} 200 50 0 0 {name=CW1
 m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
+value=5f}
 C {devices/lab_pin.sym} 200 20 0 0 {name=l9 sig_type=std_logic lab=CK}
 C {devices/lab_pin.sym} 200 80 0 0 {name=l10 sig_type=std_logic lab=VSS}
 T {wire load estimate} 220 40 0 0 0.2 0.2 {}
@@ -74,17 +72,13 @@ C {devices/lab_pin.sym} 620 320 0 0 {name=l28 sig_type=std_logic lab=PN}
 C {devices/lab_pin.sym} 620 340 0 0 {name=l29 sig_type=std_logic lab=T[5:0]}
 C {devices/capa.sym} 1200 300 0 0 {name=CW2
 m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
+value=3f}
 C {devices/lab_pin.sym} 1200 270 0 0 {name=l30 sig_type=std_logic lab=PP}
 C {devices/lab_pin.sym} 1200 330 0 0 {name=l31 sig_type=std_logic lab=VSS}
 T {wire load estimate} 1220 290 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1350 300 0 0 {name=CW3
 m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
+value=3f}
 C {devices/lab_pin.sym} 1350 270 0 0 {name=l32 sig_type=std_logic lab=PN}
 C {devices/lab_pin.sym} 1350 330 0 0 {name=l33 sig_type=std_logic lab=VSS}
 T {wire load estimate} 1370 290 0 0 0.2 0.2 {}

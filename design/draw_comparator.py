@@ -63,8 +63,7 @@ class Sheet:
             self.text(x + 60, y + 20, why, size=0.2)
 
     def cap(self, name, x, y, plus, minus, value, why):
-        self.items.append("C {devices/capa.sym} %g %g 0 0 {name=%s\nm=1\nvalue=%s\n"
-                          "footprint=1206\ndevice=\"ceramic capacitor\"}" % (x, y, name, value))
+        self.items.append("C {devices/capa.sym} %g %g 0 0 {name=%s\nm=1\nvalue=%s}" % (x, y, name, value))
         self.label(x, y - 30, plus)
         self.label(x, y + 30, minus)
         self.text(x + 20, y - 10, why, size=0.2)

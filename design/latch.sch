@@ -234,17 +234,13 @@ C {devices/lab_pin.sym} 1170 330 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1170 300 0 1 {name=l52 sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 700 100 0 0 {name=CW1
 m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
+value=1f}
 C {devices/lab_pin.sym} 700 70 0 0 {name=l53 sig_type=std_logic lab=XP}
 C {devices/lab_pin.sym} 700 130 0 0 {name=l54 sig_type=std_logic lab=VSS}
 T {wire load estimate} 720 90 0 0 0.2 0.2 {}
 C {devices/capa.sym} 850 100 0 0 {name=CW2
 m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
+value=1f}
 C {devices/lab_pin.sym} 850 70 0 0 {name=l55 sig_type=std_logic lab=XN}
 C {devices/lab_pin.sym} 850 130 0 0 {name=l56 sig_type=std_logic lab=VSS}
 T {wire load estimate} 870 90 0 0 0.2 0.2 {}

@@ -78,9 +78,7 @@ C {devices/lab_pin.sym} 220 100 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {drives tail and reset gates, 12 fF} 260 120 0 0 0.2 0.2 {}
 C {devices/capa.sym} 400 50 0 0 {name=CW1
 m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
+value=2f}
 C {devices/lab_pin.sym} 400 20 0 0 {name=l17 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 400 80 0 0 {name=l18 sig_type=std_logic lab=VSS}
 T {wire load estimate} 420 40 0 0 0.2 0.2 {}

@@ -9,13 +9,123 @@ Satvo design failures
 Each failure met while the converter was designed is kept here with its cause and its fix, in the order met.
 Figures name the bench, corner and netlist kind that showed them.
 
-1. Calibration short too slow at ss_cold
-========================================
+1. Multi-finger transistors stopped ngspice
+===========================================
+
+Comparator devices first drawn with ``nf`` above one stopped ngspice with a fatal model check (negative
+mobility), because the model bin is chosen from the total width while each finger is sized at 0.42 um. Unit
+devices repeated with ``mult`` replaced them.
+
+2. Trim units not multiplied
+============================
+
+A first trim netlist set ``m`` inside a wrapper subcircuit, and ngspice gave one unit per bit instead of 2^k,
+which showed as a 3 mV trip offset at code 32 in the trim bench (schematic, tt). The kit devices are now
+placed directly in ``trimdac`` with ``mult`` of 2^k.
+
+3. Regular-threshold input pair starved at ss_cold
+==================================================
+
+With regular-threshold input devices the preamplifier pair was barely on at ss_cold and 0.8 V common mode, so
+the trim step grew to about 29 mV and the trip point moved (trim bench, schematic). The pair is now a low-
+threshold device.
+
+4. Input pair in strong inversion
+=================================
+
+A strong tail put the pair in strong inversion, with I/gm near 0.4 V, and the trim step came out near 5 mV at
+tt (trim bench, schematic). A wide pair in weak to moderate inversion brought I/gm to 40 to 60 mV.
+
+5. Shared trim drivers
+======================
+
+Minimum drivers on every trim bit let the driver nodes of the larger bits move during integration, so the MSB
+was worth 31.2 units and the step from code 31 to 32 was 0.13 mV against 0.7 mV on average (trim bench,
+schematic, tt). Each driver is now sized with its bit.
+
+6. Trim step spread over corners
+================================
+
+The trim step varied by a factor of 2.2 from ss_cold at 0.8 V to ff_hot at 1.0 V (trim bench, schematic). A
+longer pair (0.3 um) and a smaller tail brought the spread to 1.77 (0.55 to 0.98 mV).
+
+7. SR latch metastable at the operating point
+=============================================
+
+The SR latch settled mid-rail in the operating point and biased the first decision by 0.5 mV, putting the trim
+zero at -0.53 mV. The comparator benches now start the latch from a set state with ``.ic``, as a real latch
+leaves power-up in one state.
+
+8. MSB settling at ss_cold
+==========================
+
+With a 20 um pull-up the MSB half on the N side took 1.81 ns to settle (tau 0.29 ns) at ss_cold in the cdac
+bench (schematic), because the PMOS pull-up from VREF has only 1.2 V of gate drive. The pull-up doubled to
+0.32 um a unit and the MSB buffers grew, giving 1.03 ns (tau 0.166 ns).
+
+9. Bootstrap capacitor drained every cycle
+==========================================
+
+When SAMPLE fell, the gate of the boost PMOS floated low and the gate discharge drained the boost capacitor
+through it, so its top collapsed to 0.9 V every cycle, the switch drew 46 uA and its bottom undershot to -0.5
+V (bootstrap bench, schematic, tt). A 5 V PMOS now pulls that gate to VDD as soon as SAMPLE falls, and the
+turn-off signal runs one inverter ahead of the gate discharge. The switch draws 6.5 uA.
+
+10. Undershoot on the bootstrap discharge switch
+================================================
+
+The remaining undershoot of the boost capacitor's bottom plate put 1.99 V on a 1.8 V discharge switch at
+ff_hot (bootstrap bench, schematic). That switch is now a 5 V device.
+
+11. Slow switch turn-on and a wrong capacitance window
+======================================================
+
+At the start of sampling the turn-on pull-down fought the pull-up on the gate node, so the boost was slow at
+ss_cold, and the cdac bench read 2.04 pF because its window opened before the top plate settled. The pull-down
+widened to 4 um, the pull-up shrank to 0.42 um, and the window moved to 31 to 50 ns, which reads 1.788 pF at
+cap-high.
+
+12. Alpha at ff_hot
+===================
+
+An 80 um sampling switch gave alpha of 0.942 at ff_hot (cdac bench, schematic) against 0.937 needed, leaving
+no room for the calibration short. The switch shrank to 64 um (115 ohm at ss_cold), giving 0.947.
+
+13. SAMPLE buffer overshoot
+===========================
+
+With 50 ps SAMPLE edges the Miller overshoot of the SAMPLE inverters reached 1.980 V at ff_hot (bootstrap
+bench, schematic). A minimum input inverter ahead of a larger stage brought it to 1.956 V. Non-overlap NOR
+gates were tried and removed, because they left a node floating that undershot to -0.12 V and put 2.02 V on a
+1.8 V device.
+
+14. Wide cosimulation vector hung ngspice
+=========================================
+
+A single 38-bit output vector on the cosimulated controller made ngspice hang with no error. The wrapper now
+has two output vectors, since the Icarus interface carries at most 32 bits a port.
+
+15. Cosimulation image not found in silence
+===========================================
+
+ngspice lowers the case of a path in ``sim_args``, and when Icarus then finds no image the outputs stay frozen
+with no error, so only failed measures show it. Benches link the image under a lower-case name in their run
+folder.
+
+16. XSPICE default delays
+=========================
+
+The d_cosim instance and every bridge default to 1 ns delays and edges. Each is set explicitly, and the output
+bridges carry the Liberty clock-to-output of the corner.
+
+17. Calibration short too slow at ss_cold
+=========================================
 
 The first whole-converter run at ss_cold (schematic, ``signoff sim signoff/satvo.toml converter --corner
 ss_cold``) found trim code 7 where the comparator without mismatch needs 31 or 32, and the DC error was
 6.3 LSB. The waveform showed the top plates still 110 mV apart 12 ns after SHORT closed, because the short
 switch starts from the sampled input (up to 1.05 V apart) and settles with a time constant near 4 ns at
 the slow corner, while the first trial was decided 2.5 ns after SHORT closed. The controller now holds
-SHORT for two cycles with the trim code at zero before the first trial, and the short switch was made
-stronger so that it settles within that window.
+SHORT for six cycles with the trim code at zero before the first trial, which is ten time constants. The
+short switch stayed at 3 um, because a wider gate loads the top plates and alpha at ff_hot has only 0.010
+of margin.
