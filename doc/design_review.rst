@@ -38,7 +38,7 @@ The table gives each finding with its severity, the fix, and the run that covers
      - Clock to DAC driver takes 1.15 ns at the slow Liberty corner, so the bit cycle does not close
      - high
      - Budget of 1.15 ns, tau at most 0.30 ns with cap-high units, bridges carry the Liberty clock-to-output of the corner
-     - converter at ss_cold (dc_error_lsb), cdac (tau_ns); flow when built
+     - converter at ss_cold (dc_error_lsb), cdac (tau_ns); the flow's output delays stay open until the flow is built
    * - R4
      - A comparator at the 3 ns limit is late for every residue under about 4 LSB
      - high
@@ -68,12 +68,12 @@ The table gives each finding with its severity, the fix, and the run that covers
      - Bootstrapped gate stresses 1.8 V devices at ff_hot, and an uncharged bootstrap capacitor leaves the first sample open
      - medium
      - No terminal pair of a 1.8 V device beyond 1.98 V, 5 V devices where needed, reset holds SAMPLE, SHORT, UP and DN low
-     - bootstrap (worst_stress_v); controller reset test when built
+     - bootstrap (worst_stress_v), controller (reset_unknowns, and the self-checking bench's check that SAMPLE, SHORT, UP and DN stay low in reset)
    * - R10
      - Trim DNL at the final code exceeds the residual budget
      - medium
      - Trim step held at or below 1.0 mV, local step at the final code reported
-     - trim (step_mv), calibration (final_step_mv)
+     - trim (step_mv), calibration (final_step_mv). The kit's mismatch model does not vary the capacitance of the MOS trim units, so the unit mismatch of this case is not simulated
 
 2. Second review
 ================

@@ -4,11 +4,12 @@
 
 import math
 import os
-import re
 import subprocess
 import sys
 import tempfile
 from pathlib import Path
+
+from satvo import spice
 
 ROOT       = Path(__file__).resolve().parent.parent
 RTL        = ROOT / "rtl" / "controller.sv"
@@ -16,7 +17,6 @@ BENCHES    = {"controller_tb": ROOT / "rtl" / "tb" / "controller_tb.sv",
               "controller_reset_tb": ROOT / "rtl" / "tb" / "controller_reset_tb.sv"}
 BITS       = 10
 TRIM_CODES = 64
-LINE       = re.compile(r"^\s*([a-z_]+)\s*=\s*(\S+)\s*$")
 
 
 class BenchError(RuntimeError):
@@ -58,22 +58,11 @@ def bridge_process(process):
 # ------------------------------------------------------------------------------
 
 def read_figures(text, names):
-    """The named integer or decimal figures printed once each; a FAIL line must be counted."""
-    found = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if not match or match[1] not in names:
-            continue
-        if match[1] in found:
-            raise BenchError(f"{match[1]} was printed twice")
-        try:
-            found[match[1]] = float(match[2])
-        except ValueError:
-            raise BenchError(f"{match[1]} is not a number: {line.strip()}") from None
-    if missing := [name for name in names if name not in found]:
-        raise BenchError(f"no value for {', '.join(missing)}")
-    if any(not math.isfinite(value) for value in found.values()):
-        raise BenchError("a figure is not finite")
+    """The named figures printed once each; a FAIL line must be counted."""
+    try:
+        found = spice.read_values(text, names)
+    except spice.SimulationError as error:
+        raise BenchError(str(error)) from None
     fails = sum(line.startswith("FAIL") for line in text.splitlines())
     if "failures" in found and fails > found["failures"]:
         raise BenchError(f"{fails} FAIL lines but failures = {found['failures']:g}")
