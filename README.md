@@ -38,12 +38,12 @@ The whole sign-off, as CI runs it, is `make all` followed by `signoff run signof
 
 ## Operation
 
-Calibration runs once after RST_N is released. It samples the input for five cycles, joins the top plates
-for six cycles so that they settle at the input common mode, and then searches the trim code MSB first,
-counting ones over one or sixteen decisions (RUNLEN16). With RUNLEN16 high it takes about 115 cycles (722 ns from reset release at
-160 MHz). The trim code suits the common mode present during calibration, so the working common mode must
-be applied before RST_N is released. Conversions of 16 cycles follow, and DVALID strobes for one cycle when
-DOUT changes.
+Calibration runs once after RST_N is released. It samples the input for five cycles, joins the top plates for
+six cycles so that they settle at the input common mode, and then searches the trim code MSB first, counting
+ones over one or sixteen decisions (RUNLEN16). With RUNLEN16 high it takes about 115 cycles, 721.9 ns from
+reset release in the controller bench (RTL in Icarus at 160 MHz). The trim code suits the common mode present
+during calibration, so the working common mode must be applied before RST_N is released. Conversions of 16
+cycles follow, and DVALID strobes for one cycle when DOUT changes.
 
 ## Design files
 
