@@ -30,26 +30,25 @@ $(BUILD)/xschem/%.spice: design/%.sch $(wildcard design/*.sym) xschemrc
 
 RTL       := rtl/controller.sv
 RTL_BUILD := $(BUILD)/rtl
-RTL_VVP   := $(RTL_BUILD)/controller_cosim.vvp $(RTL_BUILD)/controller_tb.vvp $(RTL_BUILD)/controller_reset_tb.vvp
 
-rtl: $(RTL_VVP)
+# The controller bench compiles its own testbenches, so that a patched RTL is always the one tested.
+rtl: $(RTL_BUILD)/controller_cosim.vvp
 
 # The cosimulation image keeps a lower-case name, because ngspice lowers the case of sim_args.
 $(RTL_BUILD)/controller_cosim.vvp: $(RTL) rtl/controller_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s controller_cosim $^
 
-$(RTL_BUILD)/%.vvp: $(RTL) rtl/tb/%.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ -s $* $^
+# ------------------------------------------------------------------------------
+# Whole converter at the typical corner, printing its eight codes
+# ------------------------------------------------------------------------------
+
+convert: all
+	signoff sim signoff/satvo.toml converter --corner tt --out $(BUILD)/convert
 
 # ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
-
-# Whole converter at the typical corner, printing its eight codes
-convert: all
-	signoff sim signoff/satvo.toml converter --corner tt --out $(BUILD)/convert
 
 test: all
 	$(PYTHON) -m pytest -q tests
