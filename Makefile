@@ -7,9 +7,20 @@ SCHEMATICS := $(wildcard design/*.sch)
 NETLISTS   := $(patsubst design/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 PYTHON     ?= python3
 
-.PHONY: all netlists rtl convert test clean
+.PHONY: all netlists rtl requirements convert test clean
 
 all: netlists rtl
+
+# ------------------------------------------------------------------------------
+# Python requirements
+# ------------------------------------------------------------------------------
+
+requirements: $(BUILD)/requirements.done
+
+$(BUILD)/requirements.done: requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r $<
+	@touch $@
 
 # ------------------------------------------------------------------------------
 # Schematics
@@ -43,14 +54,14 @@ $(RTL_BUILD)/controller_cosim.vvp: $(RTL) rtl/controller_cosim.sv
 # Whole converter at the typical corner, printing its eight codes
 # ------------------------------------------------------------------------------
 
-convert: all
+convert: all requirements
 	signoff sim signoff/satvo.toml converter --corner tt --out $(BUILD)/convert
 
 # ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
 
-test: all
+test: all requirements
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -44,10 +44,10 @@ rt0   st0   t0   1k
 
 xdut  vdd 0 clk inp inn t5 t4 t3 t2 t1 t0 outp outn comparator
 
-* capture flip-flop input estimate
-cloadp outp 0 3f
-cloadn outn 0 3f
-.ic v(outp)=0 v(outn)={vdd}
+* route and capture flip-flop pin estimate
+cloadp outp 0 20f
+cloadn outn 0 20f
+.ic v(xdut.qp)=0 v(xdut.qn)={vdd}
 
 .control
 set num_threads=1

@@ -37,10 +37,10 @@ vt0   t0    0  {vdd*(code-2*floor(code/2))}
 
 xdut  vdd 0 clk inp inn t5 t4 t3 t2 t1 t0 outp outn comparator
 
-* capture flip-flop input estimate
-cloadp outp 0 3f
-cloadn outn 0 3f
-.ic v(outp)=0 v(outn)={vdd}
+* route and capture flip-flop pin estimate
+cloadp outp 0 20f
+cloadn outn 0 20f
+.ic v(xdut.qp)=0 v(xdut.qn)={vdd}
 
 .control
 set num_threads=1
@@ -74,10 +74,11 @@ let trip_mv = trip * 1e3
 echo "trip_mv = $&trip_mv"
 
 * ------------------------------------------------------------------------------
-* Decision time at trip +/- overdrive, slower side
+* Decision time at trip +/- overdrive, slowest output edge
 * ------------------------------------------------------------------------------
-* The supply current is averaged over the first clock period of the falling
-* case, whose decision toggles the SR latch.
+* Each decision is timed on both outputs, so that the edge that follows the
+* slower latch node is the one reported. The supply current is averaged over
+* the first clock period of the falling case, whose decision toggles the SR latch.
 alterparam tlow = 3.025n
 foreach overdrive 1m 0.25m
   let up = trip + $overdrive
@@ -87,7 +88,12 @@ foreach overdrive 1m 0.25m
   reset
   tran 10p 11n
   meas tran rising trig v(clk) val=$&half fall=1 td=7n targ v(outp) val=$&half rise=1 td=7n
-  set slow_rise = "$&rising"
+  meas tran rising_n trig v(clk) val=$&half fall=1 td=7n targ v(outn) val=$&half fall=1 td=7n
+  let slowest = rising
+  if rising_n > rising
+    let slowest = rising_n
+  end
+  set slow_high = "$&slowest"
   setplot const
 
   let down = trip - $overdrive
@@ -97,14 +103,19 @@ foreach overdrive 1m 0.25m
   reset
   tran 10p 11n
   meas tran falling trig v(clk) val=$&half fall=1 td=7n targ v(outp) val=$&half fall=1 td=7n
+  meas tran falling_n trig v(clk) val=$&half fall=1 td=7n targ v(outn) val=$&half rise=1 td=7n
   meas tran supply avg i(vdd) from=1.05n to=7.3n
-  set slow_fall = "$&falling"
+  let slowest = falling
+  if falling_n > falling
+    let slowest = falling_n
+  end
+  set slow_low = "$&slowest"
   set drawn = "$&supply"
   setplot const
 
-  let slower = $slow_rise * 1e9
-  if $slow_fall > $slow_rise
-    let slower = $slow_fall * 1e9
+  let slower = $slow_high * 1e9
+  if $slow_low > $slow_high
+    let slower = $slow_low * 1e9
   end
   if $overdrive = 1m
     let current_ua = -1e6 * $drawn

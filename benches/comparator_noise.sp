@@ -25,9 +25,9 @@ ctopn inn   0  1.4p
 vclk  sclk  0  pwl(0 {vdd} 1n {vdd} 1.1n 0)
 rclk  sclk  clk  10
 xdut  vdd 0 clk inp inn vdd 0 0 0 0 0 outp outn comparator
-cloadp outp 0 3f
-cloadn outn 0 3f
-.ic v(outp)=0 v(outn)={vdd}
+cloadp outp 0 20f
+cloadn outn 0 20f
+.ic v(xdut.qp)=0 v(xdut.qn)={vdd}
 
 * ------------------------------------------------------------------------------
 * Preamplifier held at the firing level

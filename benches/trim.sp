@@ -32,13 +32,13 @@ vt0   t0    0  {vdd*(code-2*floor(code/2))}
 
 xdut  vdd 0 clk inp inn t5 t4 t3 t2 t1 t0 outp outn comparator
 
-* capture flip-flop input estimate
-cloadp outp 0 3f
-cloadn outn 0 3f
+* route and capture flip-flop pin estimate
+cloadp outp 0 20f
+cloadn outn 0 20f
 
 * The SR latch starts holding a zero. Left to the operating point it sits
 * metastable and biases the first decision by about half a millivolt.
-.ic v(outp)=0 v(outn)={vdd}
+.ic v(xdut.qp)=0 v(xdut.qn)={vdd}
 
 .control
 set num_threads=1

@@ -145,10 +145,10 @@ def preamp():
     sheet.mos("pfet_01v8", "MR1", 600, 0, "OUTN", "EN", "VDD", "VDD", 1, 0.15,
               why="reset to VDD within 0.3 ns")
     sheet.mos("pfet_01v8", "MR2", 900, 0, "OUTP", "EN", "VDD", "VDD", 1, 0.15)
-    sheet.mos("nfet_01v8_lvt", "M1", 600, 150, "OUTN", "INP", "TAIL", "VSS", 16, 0.3,
-              why="W/L 16/0.3 LVT: I/gm near 50 mV at 0.8 V common mode, ss cold")
-    sheet.mos("nfet_01v8_lvt", "M2", 900, 150, "OUTP", "INN", "TAIL", "VSS", 16, 0.3)
-    sheet.mos("nfet_01v8", "MT", 750, 300, "TAIL", "EN", "VSS", "VSS", 1.5, 0.5,
+    sheet.mos("nfet_01v8_lvt", "M1", 600, 150, "OUTN", "INP", "TAIL", "VSS", 4, 0.3, mult=4,
+              why="4 x 4/0.3 LVT, common centroid: I/gm near 50 mV at 0.8 V common mode, ss cold")
+    sheet.mos("nfet_01v8_lvt", "M2", 900, 150, "OUTP", "INN", "TAIL", "VSS", 4, 0.3, mult=4)
+    sheet.mos("nfet_01v8", "MT", 750, 300, "TAIL", "EN", "VSS", "VSS", 2, 0.5,
               why="1.5/0.5: sets the integration current and the trim step spread")
     sheet.write(PREAMP_PORTS)
     return write_symbol("preamp", PREAMP_PORTS)
@@ -185,7 +185,7 @@ def latch():
         x = 1400 + 350 * side
         mid = "M" + out
         sheet.mos("pfet_01v8", "MS%d" % (4 * side + 1), x, 0, mid, x_in, "VDD", "VDD", 1.26, 0.15,
-                  why="NOR gate, drives the capture flip-flop" if side == 0 else "")
+                  why="NOR gate, loaded by one output buffer" if side == 0 else "")
         sheet.mos("pfet_01v8", "MS%d" % (4 * side + 2), x, 150, out, other, mid, "VDD", 1.26, 0.15)
         sheet.mos("nfet_01v8", "MS%d" % (4 * side + 3), x, 300, out, x_in, "VSS", "VSS", 0.42, 0.15)
         sheet.mos("nfet_01v8", "MS%d" % (4 * side + 4), x + 150, 300, out, other, "VSS", "VSS", 0.42, 0.15)
@@ -230,16 +230,22 @@ COMPARATOR_PORTS = [("VDD", "iopin"), ("VSS", "iopin"), ("CLK", "ipin"), ("INP",
 
 
 def comparator(preamp_pins, latch_pins, trim_pins):
-    sheet = Sheet("comparator", "preamplifier, latch, trim DAC and clock buffer")
+    sheet = Sheet("comparator", "preamplifier, latch, trim DAC, clock and output buffers")
     sheet.text(0, -80, "Pin CLK is inverted here, so the comparator resets while CLK is high "
                        "and evaluates while it is low.")
     sheet.inverter("1", 0, 0, "CLK", "CK", 0.84, 1.68, "comparator clock buffer, inverting")
     sheet.cap("CW1", 200, 50, "CK", "VSS", "5f", "wire load estimate")
     sheet.block("preamp", "x1", 500, 0, preamp_pins, ["VDD", "VSS", "CK", "INP", "INN", "PP", "PN"])
-    sheet.block("latch", "x2", 900, 0, latch_pins, ["VDD", "VSS", "CK", "PP", "PN", "OUTP", "OUTN"])
     sheet.block("trimdac", "x3", 700, 300, trim_pins, ["VDD", "VSS", "PP", "PN", "T[5:0]"])
     sheet.cap("CW2", 1200, 300, "PP", "VSS", "3f", "wire load estimate")
     sheet.cap("CW3", 1350, 300, "PN", "VSS", "3f", "wire load estimate")
+
+    # Output buffers
+    # Each output is driven from the opposite latch node, so that an output
+    # rises one gate after the first latch node falls.
+    sheet.block("latch", "x2", 900, 0, latch_pins, ["VDD", "VSS", "CK", "PP", "PN", "QP", "QN"])
+    sheet.inverter("O1", 1600, 0, "QN", "OUTP", 1, 2, "drives about 50 fF of route and pin")
+    sheet.inverter("O2", 1800, 0, "QP", "OUTN", 1, 2)
     sheet.write(COMPARATOR_PORTS)
     write_symbol("comparator", COMPARATOR_PORTS)
 

@@ -94,6 +94,10 @@ rinp       inp_source  inp 50
 rinn       inn_source  inn 50
 
 xdut vdd 0 vref inp inn clk sample short {UP} {DN} {TRIMS} outp outn satvo_analog
+
+* comparator outputs, route and capture flip-flop pin estimate
+coutp      outp        0 20f
+coutn      outn        0 20f
 xcontrol clk rst_n runlen16 outp sample short {UP} {DN} {TRIMS} {DOUT} dvalid cal_done
 + controller_bridge supply={vdd} process={process}
 
