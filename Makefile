@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard design/*.sch)
 NETLISTS   := $(patsubst design/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 PYTHON     ?= python3
 
-.PHONY: all netlists rtl requirements convert test clean
+.PHONY: all netlists rtl requirements convert crossings test clean
 
 all: netlists rtl
 
@@ -56,6 +56,15 @@ $(RTL_BUILD)/controller_cosim.vvp: $(RTL) rtl/controller_cosim.sv
 
 convert: all requirements
 	signoff sim signoff/satvo.toml converter --corner tt --out $(BUILD)/convert
+
+# ------------------------------------------------------------------------------
+# Corner crossings, outside CI, recorded in doc/crossings.rst
+# ------------------------------------------------------------------------------
+
+CORES ?= 8
+
+crossings: all
+	$(PYTHON) doc/crossings.py -j $(CORES)
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -47,24 +47,26 @@ save v(outp)
 * ------------------------------------------------------------------------------
 * Trip points
 * ------------------------------------------------------------------------------
-* Codes 0, 31, 32, 33 and 63, and both sides of every carry into bits 2 to 5.
-* Each search starts from the last trip point, over at most 1.5 mV a code.
+* Every code, so that every carry and every step is seen. Each search starts
+* from the last trip point, 1 mV below it and 2.5 mV above.
 let trips = vector(64) * 0
-let previous = 0
 let last = -40m
 let missed = 0
-foreach c 0 3 4 7 8 11 12 15 16 19 20 23 24 27 28 31 32 33 35 36 39 40 43 44 47 48 51 52 55 56 59 60 63
-  alterparam code = $c
+let c = 0
+while c < 64
+  alterparam code = $&c
   let lo0 = last - 1m
-  let hi0 = last + 1.5m * ($c - previous) + 1m
-  if $c = 0
+  let hi0 = last + 2.5m
+  let rounds = 10
+  if c = 0
     let lo0 = -40m
     let hi0 = 0
+    let rounds = 14
   end
   let lo = lo0
   let hi = hi0
   let k = 0
-  while k < 12
+  while k < rounds
     let mid = (lo + hi) / 2
     alterparam vd = $&mid
     reset
@@ -82,9 +84,9 @@ foreach c 0 3 4 7 8 11 12 15 16 19 20 23 24 27 28 31 32 33 35 36 39 40 43 44 47 
   if lo = lo0 | hi = hi0
     let missed = missed + 1
   end
-  let trips[$c] = (lo + hi) / 2
-  let last = trips[$c]
-  let previous = $c
+  let trips[$&c] = (lo + hi) / 2
+  let last = trips[$&c]
+  let c = c + 1
 end
 if missed > 0
   echo "trim search left its bracket at $&missed codes"
@@ -92,15 +94,16 @@ if missed > 0
 end
 
 * ------------------------------------------------------------------------------
-* Largest step, range about mid code
+* Largest and least step, range about mid code
 * ------------------------------------------------------------------------------
-let step = abs(trips[33] - trips[32])
-let least = trips[33] - trips[32]
+* Steps are signed, so that a code that moves the trip point backwards shows as
+* a negative least step.
+let step = 0
+let least = 1
 let k = 1
-while k < 16
-  let upper = 4 * k
-  let lower = upper - 1
-  let change = trips[$&upper] - trips[$&lower]
+while k < 64
+  let lower = k - 1
+  let change = trips[$&k] - trips[$&lower]
   if abs(change) > step
     let step = abs(change)
   end

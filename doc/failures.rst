@@ -129,3 +129,21 @@ the slow corner, while the first trial was decided 2.5 ns after SHORT closed. Th
 SHORT for six cycles with the trim code at zero before the first trial, which is ten time constants. The
 short switch stayed at 3 um, because a wider gate loads the top plates and alpha at ff_hot has only 0.010
 of margin.
+
+18. Unbuffered comparator output
+================================
+
+The NOR SR latch drove the capture flip-flop's route directly, and a 20 fF load instead of 3 fF moved the
+decision at 0.25 mV past 2.5 ns at ss_cold and 0.8 V. An inverter (1 um NMOS, 2 um PMOS) now drives each
+output from the opposite latch node, so an output rises one gate after the first latch node falls. With 20 fF
+on both outputs the comparator_delay bench (schematic, ss_cold, 0.8 V, both outputs timed) gave 2.24 ns at
+1 mV and 2.43 ns at 0.25 mV.
+
+19. Input pair in narrow fingers
+================================
+
+Splitting the 16 um preamplifier input devices into fingers for a common-centroid layout slowed the
+comparator, because narrower devices take another model bin. Eight fingers of 2 um gave 2.54 ns at 0.25 mV
+and four of 4 um gave 2.48 ns (comparator_delay, schematic, ss_cold, 0.8 V). Four fingers of 4 um were kept,
+and the preamplifier tail widened from 1.5 um to 2 um, which gave 2.05 ns at 1 mV and 2.24 ns at 0.25 mV. The
+largest trim step rose from 0.98 mV to 1.05 mV (trim bench, schematic, ff_hot, 1.0 V), inside the 1.2 mV limit.

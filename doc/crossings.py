@@ -1,0 +1,102 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# crossings.py : corner crossings run outside CI, and their record
+# ==============================================================================
+
+import argparse
+import datetime
+import subprocess
+import sys
+from pathlib import Path
+
+CONFIG = "signoff/satvo.toml"
+RECORD = Path("doc/crossings.rst")
+
+# name, base corner, settings over the base corner, benches
+CROSSINGS = [
+    ("ss, 85 C, 1.7 V",        "ss_cold", ["temp=85", "vdd=1.7"],  ["comparator_delay", "trim"]),
+    ("ff, -40 C, 1.9 V",       "ff_hot",  ["temp=-40", "vdd=1.9"], ["comparator_delay", "trim"]),
+    ("ff, 85 C, 1.7 V",        "ff_hot",  ["temp=85", "vdd=1.7"],  ["comparator_delay", "trim"]),
+    ("tt, -40 C, 1.7 V",       "tt",      ["temp=-40", "vdd=1.7"], ["comparator_delay", "trim"]),
+    ("tt, common mode 0.8 V",  "tt",      ["vcm=0.8"],             ["converter"]),
+    ("tt, common mode 1.0 V",  "tt",      ["vcm=1.0"],             ["converter"]),
+]
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def command(base, settings, benches, folder, cores):
+    line = ["signoff", "sim", CONFIG, *benches, "--corner", base, "-j", str(cores), "--out", str(folder)]
+    for setting in settings:
+        line += ["--at", setting]
+    return line
+
+
+def run(index, crossing, cores):
+    name, base, settings, benches = crossing
+    folder = Path("build/crossings") / str(index)
+    line = command(base, settings, benches, folder, cores)
+    done = subprocess.run(line, capture_output=True, text=True)
+    table = folder / "spec" / "table.md"
+    last = (done.stdout.strip().splitlines() or ["no output"])[-1]
+    if done.returncode != 0 or not table.exists():
+        return line, None, f"the run failed with exit code {done.returncode}: {last}"
+    rows = [row for row in table.read_text().splitlines() if row.startswith("|")]
+    if len(rows) < 3:
+        return line, None, "the run left no row in its table"
+    return line, rows, None
+
+
+# ------------------------------------------------------------------------------
+# Record
+# ------------------------------------------------------------------------------
+
+def rst_table(rows):
+    """A markdown table from signoff as an RST list table, cells as printed."""
+    cells = [[cell.strip() for cell in row.strip().strip("|").split("|")] for row in rows if not set(row) <= set("|-: ")]
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in cells:
+        lines.append("   * - " + (row[0] or " "))
+        lines += ["     - " + (cell or " ") for cell in row[1:]]
+    return lines
+
+
+def record(results, commit, today):
+    title = "Satvo corner crossings"
+    lines = [".. " + "=" * 76,
+             ".. crossings.rst : corner crossings outside CI, written by doc/crossings.py",
+             ".. " + "=" * 76, "",
+             "=" * len(title), title, "=" * len(title), "",
+             f"The runs below were made by ``make crossings`` on commit {commit} ({today}) with ``signoff sim``, "
+             "which judges each row against its limit. Each crossing takes a corner of the sign-off configuration "
+             "and moves its temperature, supply or input common mode. Figures come from the netlists named in each "
+             "table's status column. A run that failed is recorded as such.", ""]
+    for number, (crossing, (line, rows, failure)) in enumerate(zip(CROSSINGS, results), start=1):
+        heading = f"{number}. {crossing[0]}"
+        lines += [heading, "=" * len(heading), "", "Command: ``" + " ".join(line) + "``", ""]
+        if failure:
+            lines += [f"Result: {failure}.", ""]
+        else:
+            lines += ["The table gives the rows that the run judged.", "", *rst_table(rows), ""]
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("-j", "--cores", type=int, default=8)
+    arguments = parser.parse_args()
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
+    results = []
+    for index, crossing in enumerate(CROSSINGS):
+        results.append(run(index, crossing, arguments.cores))
+        print(f"{crossing[0]}: {results[-1][2] or 'done'}", flush=True)
+    RECORD.write_text(record(results, commit, datetime.date.today().isoformat()) + "\n")
+    failed = [crossing[0] for crossing, result in zip(CROSSINGS, results) if result[2]]
+    if failed:
+        sys.exit("crossings that did not run: " + ", ".join(failed))
+
+
+if __name__ == "__main__":
+    main()
