@@ -63,20 +63,14 @@ class Sheet:
         if why:
             self.text(x + 60, y + 20, why, size=0.2)
 
-    def cap(self, name, x, y, plus, minus, value, why):
-        self.items.append("C {devices/capa.sym} %g %g 0 0 {name=%s\nm=1\nvalue=%s}" % (x, y, name, value))
-        self.label(x, y - 30, plus)
-        self.label(x, y + 30, minus)
-        self.text(x + 20, y - 10, why, size=0.2)
-
     def block(self, symbol, name, x, y, ports, nets):
         self.items.append("C {%s.sym} %g %g 0 0 {name=%s}" % (symbol, x, y, name))
         for (pin, px, py, _), net in zip(ports, nets):
             self.label(x + px, y + py, net, right=(px > 0))
 
-    def inverter(self, name, x, y, a, z, wn, wp, why=""):
-        self.mos("pfet_01v8", "MP" + name, x, y, z, a, "VDD", "VDD", wp, 0.15)
-        self.mos("nfet_01v8", "MN" + name, x, y + 100, z, a, "VSS", "VSS", wn, 0.15, why=why)
+    def inverter(self, name, x, y, a, z, wn, wp, why="", mult=1):
+        self.mos("pfet_01v8", "MP" + name, x, y, z, a, "VDD", "VDD", wp, 0.15, mult=mult)
+        self.mos("nfet_01v8", "MN" + name, x, y + 100, z, a, "VSS", "VSS", wn, 0.15, mult=mult, why=why)
 
     def write(self, ports):
         for i, (net, kind) in enumerate(ports):
@@ -141,15 +135,14 @@ def preamp():
     sheet = Sheet("preamp", "dynamic integrating preamplifier")
     sheet.inverter("1", 0, 0, "CLK", "CLKB", 0.42, 0.84, "clock input buffer")
     sheet.inverter("2", 200, 0, "CLKB", "EN", 1, 2, "drives tail and reset gates, 12 fF")
-    sheet.cap("CW1", 400, 50, "EN", "VSS", "2f", "wire load estimate")
     sheet.mos("pfet_01v8", "MR1", 600, 0, "OUTN", "EN", "VDD", "VDD", 1, 0.15,
               why="reset to VDD within 0.3 ns")
     sheet.mos("pfet_01v8", "MR2", 900, 0, "OUTP", "EN", "VDD", "VDD", 1, 0.15)
     sheet.mos("nfet_01v8_lvt", "M1", 600, 150, "OUTN", "INP", "TAIL", "VSS", 4, 0.3, mult=4,
               why="4 x 4/0.3 LVT, common centroid: I/gm near 50 mV at 0.8 V common mode, ss cold")
     sheet.mos("nfet_01v8_lvt", "M2", 900, 150, "OUTP", "INN", "TAIL", "VSS", 4, 0.3, mult=4)
-    sheet.mos("nfet_01v8", "MT", 750, 300, "TAIL", "EN", "VSS", "VSS", 2, 0.5,
-              why="1.5/0.5: sets the integration current and the trim step spread")
+    sheet.mos("nfet_01v8", "MT", 750, 300, "TAIL", "EN", "VSS", "VSS", 1, 0.5, mult=2,
+              why="2 x 1/0.5, two fingers between the halves of the input row: sets the integration current and the trim step spread")
     sheet.write(PREAMP_PORTS)
     return write_symbol("preamp", PREAMP_PORTS)
 
@@ -164,8 +157,8 @@ LATCH_PORTS = PREAMP_PORTS
 def latch():
     sheet = Sheet("latch", "PMOS-input StrongARM latch with NOR SR latch")
     sheet.inverter("1", 0, 0, "CLK", "CLKN", 0.84, 1.68, "tail and reset clock")
-    sheet.mos("pfet_01v8", "MT", 400, -150, "TAIL", "CLKN", "VDD", "VDD", 4, 0.15,
-              why="tail switch, 4 um for 2.3 ns at ss cold")
+    sheet.mos("pfet_01v8", "MT", 400, -150, "TAIL", "CLKN", "VDD", "VDD", 2, 0.15, mult=2,
+              why="tail switch, 2 x 2 um for 2.3 ns at ss cold, a finger each side of the axis")
     sheet.mos("pfet_01v8", "M1", 300, 0, "SP", "INN", "TAIL", "VDD", 2, 0.15,
               why="input pair on the falling preamp outputs")
     sheet.mos("pfet_01v8", "M2", 500, 0, "SN", "INP", "TAIL", "VDD", 2, 0.15)
@@ -177,8 +170,6 @@ def latch():
     for i, net in enumerate(("XP", "XN", "SP", "SN")):
         sheet.mos("nfet_01v8", "MR%d" % (i + 1), 700 + 150 * i, 300, net, "CLKN", "VSS", "VSS", 0.42, 0.15,
                   why="reset to VSS" if i == 0 else "")
-    sheet.cap("CW1", 700, 100, "XP", "VSS", "1f", "wire load estimate")
-    sheet.cap("CW2", 850, 100, "XN", "VSS", "1f", "wire load estimate")
 
     # NOR SR latch, set by XP and reset by XN
     for side, (out, other, x_in) in enumerate((("OUTP", "OUTN", "XN"), ("OUTN", "OUTP", "XP"))):
@@ -210,9 +201,13 @@ def trimdac():
         # Drivers are scaled with the capacitor so every bit settles with the same RC;
         # a shared minimum driver made the MSB worth 0.8 LSB less than bits 0 to 4.
         width = 0.42 * max(1, weight // 2)
+        fingers = max(1, round(width / 1.68))
         why = "driver %g um, scaled with the bit" % width
-        sheet.inverter("I%d" % bit, x, 0, "T[%d]" % bit, "TN%d" % bit, width, width, why)
-        sheet.inverter("J%d" % bit, x + 200, 0, "TN%d" % bit, "TP%d" % bit, width, width)
+        if fingers > 1:
+            why += ", drawn as %d fingers of 1.68 um" % fingers
+        sheet.inverter("I%d" % bit, x, 0, "T[%d]" % bit, "TN%d" % bit, width / fingers, width / fingers, why, fingers)
+        sheet.inverter("J%d" % bit, x + 200, 0, "TN%d" % bit, "TP%d" % bit, width / fingers, width / fingers,
+                       mult=fingers)
         sheet.mos("nfet_01v8", "MCP%d" % bit, x, 300, "TP%d" % bit, "NP", "TP%d" % bit, "VSS", 0.42, 0.15,
                   mult=weight, why="%d unit(s), 0.32 fF switched each" % weight)
         sheet.mos("nfet_01v8", "MCN%d" % bit, x + 200, 300, "TN%d" % bit, "NN", "TN%d" % bit, "VSS", 0.42, 0.15,
@@ -234,11 +229,8 @@ def comparator(preamp_pins, latch_pins, trim_pins):
     sheet.text(0, -80, "Pin CLK is inverted here, so the comparator resets while CLK is high "
                        "and evaluates while it is low.")
     sheet.inverter("1", 0, 0, "CLK", "CK", 0.84, 1.68, "comparator clock buffer, inverting")
-    sheet.cap("CW1", 200, 50, "CK", "VSS", "5f", "wire load estimate")
     sheet.block("preamp", "x1", 500, 0, preamp_pins, ["VDD", "VSS", "CK", "INP", "INN", "PP", "PN"])
     sheet.block("trimdac", "x3", 700, 300, trim_pins, ["VDD", "VSS", "PP", "PN", "T[5:0]"])
-    sheet.cap("CW2", 1200, 300, "PP", "VSS", "3f", "wire load estimate")
-    sheet.cap("CW3", 1350, 300, "PN", "VSS", "3f", "wire load estimate")
 
     # Output buffers
     # Each output is driven from the opposite latch node, so that an output
