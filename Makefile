@@ -1,5 +1,5 @@
 # ==============================================================================
-# Makefile : netlists, controller build and tests
+# Makefile : netlists, comparator layout, controller build and tests
 # ==============================================================================
 
 BUILD      := build
@@ -7,9 +7,9 @@ SCHEMATICS := $(wildcard design/*.sch)
 NETLISTS   := $(patsubst design/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 PYTHON     ?= python3
 
-.PHONY: all netlists rtl requirements convert test clean
+.PHONY: all netlists layout layout-image rtl requirements convert test clean
 
-all: netlists rtl
+all: netlists layout rtl
 
 # ------------------------------------------------------------------------------
 # Python requirements
@@ -34,6 +34,26 @@ $(BUILD)/xschem/%.spice: design/%.sch $(wildcard design/*.sym) xschemrc
 	xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o $(@D) -N $(@F) $< >$(@D)/$*.log 2>&1 || (cat $(@D)/$*.log; exit 1)
 	@grep -q '^\.subckt $* ' $@ || (echo "$@: no .subckt $*"; exit 1)
+
+# ------------------------------------------------------------------------------
+# Comparator layout
+# ------------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/comparator.gds
+
+# The script writes into the folder that Magic starts in.
+$(BUILD)/layout/comparator.gds: design/comparator_layout.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< >magic.log 2>&1 </dev/null
+	@test -s $@ || (grep -i error $(@D)/magic.log; echo "$@: not written"; exit 1)
+
+layout-image: doc/comparator_layout.png
+
+doc/comparator_layout.png: $(BUILD)/layout/comparator.gds doc/layout_image.py
+	klayout -zz -r doc/layout_image.py -rd gds=$< -rd png=$@
 
 # ------------------------------------------------------------------------------
 # Controller
