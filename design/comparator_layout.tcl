@@ -387,7 +387,7 @@ proc drains {x {low ""} {high ""}} {
     via1 $x [+ $middle $lift 0.485]
     if {$low eq ""} {set low [- $middle 0.64]}
     if {$high eq ""} {set high [+ $middle $lift 0.625]}
-    rect m2 [- $x 0.13] $low [+ $x 0.13] $high
+    rect m2 [- $x 0.07] $low [+ $x 0.07] $high
 }
 
 # A gate input: the gate contacts are stretched sideways to a via
