@@ -34,6 +34,9 @@ cloadn outn 0 20f
 * ------------------------------------------------------------------------------
 * Both outputs sit on DC sources at the level where the latch fires, so the
 * input pair stays saturated and its noise current flows into the sources.
+* This preamplifier is the schematic one, because the drawn comparator has no
+* terminals on its inner nodes. The integration time above comes from the
+* comparator as listed, which is the extraction once it is drawn.
 vnp   snp   0  dc {vcm} ac 0.5
 vnn   snn   0  dc {vcm} ac 0.5 180
 rnp   snp   np   50

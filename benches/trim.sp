@@ -7,7 +7,7 @@ comparator trim DAC step and range
 * ------------------------------------------------------------------------------
 * Stimulus
 * ------------------------------------------------------------------------------
-* One evaluation, 6 ns long so that inputs of a few microvolts resolve.
+* One evaluation, 4.9 ns long so that inputs of a few microvolts resolve.
 .param    code = 32
 .param    vd   = 0
 .csparam  half = {vdd/2}
@@ -48,16 +48,17 @@ save v(outp)
 * Trip points
 * ------------------------------------------------------------------------------
 * Every code, so that every carry and every step is seen. Each search starts
-* from the last trip point, 1 mV below it and 2.5 mV above.
+* from the last trip point, 0.5 mV below it and 1.5 mV above, and ends within
+* 8 uV.
 let trips = vector(64) * 0
 let last = -40m
 let missed = 0
 let c = 0
 while c < 64
   alterparam code = $&c
-  let lo0 = last - 1m
-  let hi0 = last + 2.5m
-  let rounds = 10
+  let lo0 = last - 0.5m
+  let hi0 = last + 1.5m
+  let rounds = 8
   if c = 0
     let lo0 = -40m
     let hi0 = 0
@@ -70,8 +71,8 @@ while c < 64
     let mid = (lo + hi) / 2
     alterparam vd = $&mid
     reset
-    tran 20p 7n
-    meas tran decision find v(outp) at=7n
+    tran 20p 6n
+    meas tran decision find v(outp) at=6n
     set level = "$&decision"
     setplot const
     if $level > $&half

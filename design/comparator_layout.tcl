@@ -221,10 +221,11 @@ set rail_driver [+ $top 0.6]
 set trim_slots {{TN0 TP0} {TN1 TP1} {TN2 TP2} {TN3 TP3} {TN4 TP4} {TN5 TP5}}
 set rail_trim [+ $rail_driver 1.3]
 set top [channel trim0 [+ $rail_trim 0.6] $trim_slots]
-set trim_pad0 [+ $top 0.45 0.42 0.275]
-set top [channel trim1 [+ $trim_pad0 0.275 0.42 0.45] $trim_slots]
-set trim_pad1 [+ $top 0.45 0.42 0.275]
-set top [channel trim2 [+ $trim_pad1 0.275 0.42 0.45] $trim_slots]
+set unit_w 0.47
+set trim_pad0 [+ $top 0.45 $unit_w 0.275]
+set top [channel trim1 [+ $trim_pad0 0.275 $unit_w 0.45] $trim_slots]
+set trim_pad1 [+ $top 0.45 $unit_w 0.275]
+set top [channel trim2 [+ $trim_pad1 0.275 $unit_w 0.45] $trim_slots]
 set rail_middle [+ $top 0.6]
 
 set top [channel input_gates [+ $rail_middle 0.6] {CLKN {} EN INP INN}]
@@ -233,7 +234,7 @@ set input_pad [+ $top 0.5]
 set input_edge [+ $input_pad 0.275 4]
 set top [channel core [+ $input_edge 0.45] {VSS TAIL {} PN PP {} LTAIL {SP SN} VDD}]
 set core_edge [+ $top 0.45]
-set core_pad [+ $core_edge 0.32 2]
+set core_pad [+ $core_edge 0.32 3]
 set top [channel core_gates [+ $core_pad 0.5] {{PN PP} EN {} CLKN}]
 
 # The latch row has its PMOS below and its NMOS above a line of gate
@@ -242,7 +243,7 @@ set rail_logic_p [+ $top 0.6]
 set top [channel logic_feed [+ $rail_logic_p 0.6] {CLKN {SP SN EN}}]
 set middle [+ $top 0.45 2 0.32]
 set lift 0.36
-set rail_top [+ $middle $lift 0.275 1 0.6]
+set rail_top [+ $middle $lift 0.275 1.5 0.6]
 
 # ------------------------------------------------------------------------------
 # Trim DAC drivers
@@ -296,8 +297,8 @@ foreach unit_row $unit_rows {
         }
         if {$bit eq "none"} continue
         set x [+ $column 1.0]
-        device $dir $pad none $channel nfet_01v8 0.42 0.15 1 [- $x] [list TN$bit TN$bit] PN
-        device $dir $pad none $channel nfet_01v8 0.42 0.15 1 $x [list TP$bit TP$bit] PP
+        device $dir $pad none $channel nfet_01v8 $unit_w 0.15 1 [- $x] [list TN$bit TN$bit] PN
+        device $dir $pad none $channel nfet_01v8 $unit_w 0.15 1 $x [list TP$bit TP$bit] PP
     }
 }
 
@@ -318,7 +319,7 @@ foreach pad [list $trim_pad0 $trim_pad1] {
 
 row down $input_pad input_gates core {
     {nfet_01v8_lvt 4 0.3 4 -2.56 {TAIL PN TAIL PP TAIL} {INP INP INN INN}}
-    {nfet_01v8 1 0.5 2 0 {VSS TAIL VSS} {EN EN}}
+    {nfet_01v8 2 0.5 2 0 {VSS TAIL VSS} {EN EN}}
     {nfet_01v8_lvt 4 0.3 4 2.56 {TAIL PP TAIL PN TAIL} {INN INN INP INP}}
     {nfet_01v8_lvt 4 0.3 1 -4.625 {VSS VSS} VSS}
     {nfet_01v8_lvt 4 0.3 1 4.625 {VSS VSS} VSS}
@@ -331,10 +332,10 @@ row down $input_pad input_gates core {
 # ------------------------------------------------------------------------------
 
 row up $core_pad core_gates core {
-    {pfet_01v8 2 0.15 1 -0.55 {VDD LTAIL} CLKN}
-    {pfet_01v8 2 0.15 1 0.55 {LTAIL VDD} CLKN}
-    {pfet_01v8 2 0.15 1 -1.78 {SP LTAIL} PN}
-    {pfet_01v8 2 0.15 1 1.78 {LTAIL SN} PP}
+    {pfet_01v8 3 0.15 1 -0.55 {VDD LTAIL} CLKN}
+    {pfet_01v8 3 0.15 1 0.55 {LTAIL VDD} CLKN}
+    {pfet_01v8 3 0.15 1 -1.78 {SP LTAIL} PN}
+    {pfet_01v8 3 0.15 1 1.78 {LTAIL SN} PP}
     {pfet_01v8 1 0.15 1 -2.93 {VDD PN} EN}
     {pfet_01v8 1 0.15 1 2.93 {PP VDD} EN}
 }
@@ -423,14 +424,14 @@ proc hop {from level inputs} {
 }
 
 column -5.85 QN {2 {OUTP VDD}} {1 {OUTP VSS}}
-column -4.55 QP {1.26 {QN MOUTN}} {0.42 {QN VSS}}
-column -3.25 XP {1.26 {MOUTN VDD}} {0.42 {QN VSS}}
+column -4.55 QP {1.9 {QN MOUTN}} {0.64 {QN VSS}}
+column -3.25 XP {1.9 {MOUTN VDD}} {0.64 {QN VSS}}
 column -1.95 CLKN {} {0.42 {VSS XP}}
-column -0.65 XN {1 {SP XP}} {1 {VSS XP}}
-column 0.65 XP {1 {XN SN}} {1 {XN VSS}}
+column -0.65 XN {1.5 {SP XP}} {1.5 {VSS XP}}
+column 0.65 XP {1.5 {XN SN}} {1.5 {XN VSS}}
 column 1.95 CLKN {} {0.42 {XN VSS}}
-column 3.25 XN {1.26 {VDD MOUTP}} {0.42 {VSS QP}}
-column 4.55 QN {1.26 {MOUTP QP}} {0.42 {VSS QP}}
+column 3.25 XN {1.9 {VDD MOUTP}} {0.64 {VSS QP}}
+column 4.55 QN {1.9 {MOUTP QP}} {0.64 {VSS QP}}
 column 5.85 QP {2 {VDD OUTN}} {1 {VSS OUTN}}
 column 7.15 CLKB {2 {EN VDD}} {1 {EN VSS}}
 column 8.45 CK {0.84 {CLKB VDD}} {0.42 {CLKB VSS}}

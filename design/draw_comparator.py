@@ -141,8 +141,8 @@ def preamp():
     sheet.mos("nfet_01v8_lvt", "M1", 600, 150, "OUTN", "INP", "TAIL", "VSS", 4, 0.3, mult=4,
               why="4 x 4/0.3 LVT, common centroid: I/gm near 50 mV at 0.8 V common mode, ss cold")
     sheet.mos("nfet_01v8_lvt", "M2", 900, 150, "OUTP", "INN", "TAIL", "VSS", 4, 0.3, mult=4)
-    sheet.mos("nfet_01v8", "MT", 750, 300, "TAIL", "EN", "VSS", "VSS", 1, 0.5, mult=2,
-              why="2 x 1/0.5, two fingers between the halves of the input row: sets the integration current and the trim step spread")
+    sheet.mos("nfet_01v8", "MT", 750, 300, "TAIL", "EN", "VSS", "VSS", 2, 0.5, mult=2,
+              why="2 x 2/0.5, two fingers between the halves of the input row: integration current against 20 fF of wiring on PP and PN")
     sheet.write(PREAMP_PORTS)
     return write_symbol("preamp", PREAMP_PORTS)
 
@@ -157,16 +157,16 @@ LATCH_PORTS = PREAMP_PORTS
 def latch():
     sheet = Sheet("latch", "PMOS-input StrongARM latch with NOR SR latch")
     sheet.inverter("1", 0, 0, "CLK", "CLKN", 0.84, 1.68, "tail and reset clock")
-    sheet.mos("pfet_01v8", "MT", 400, -150, "TAIL", "CLKN", "VDD", "VDD", 2, 0.15, mult=2,
-              why="tail switch, 2 x 2 um for 2.3 ns at ss cold, a finger each side of the axis")
-    sheet.mos("pfet_01v8", "M1", 300, 0, "SP", "INN", "TAIL", "VDD", 2, 0.15,
+    sheet.mos("pfet_01v8", "MT", 400, -150, "TAIL", "CLKN", "VDD", "VDD", 3, 0.15, mult=2,
+              why="tail switch, 2 x 3 um, a finger each side of the axis")
+    sheet.mos("pfet_01v8", "M1", 300, 0, "SP", "INN", "TAIL", "VDD", 3, 0.15,
               why="input pair on the falling preamp outputs")
-    sheet.mos("pfet_01v8", "M2", 500, 0, "SN", "INP", "TAIL", "VDD", 2, 0.15)
-    sheet.mos("pfet_01v8", "M3", 300, 150, "XP", "XN", "SP", "VDD", 1, 0.15,
-              why="cross-coupled pair")
-    sheet.mos("pfet_01v8", "M4", 500, 150, "XN", "XP", "SN", "VDD", 1, 0.15)
-    sheet.mos("nfet_01v8", "M5", 300, 300, "XP", "XN", "VSS", "VSS", 1, 0.15)
-    sheet.mos("nfet_01v8", "M6", 500, 300, "XN", "XP", "VSS", "VSS", 1, 0.15)
+    sheet.mos("pfet_01v8", "M2", 500, 0, "SN", "INP", "TAIL", "VDD", 3, 0.15)
+    sheet.mos("pfet_01v8", "M3", 300, 150, "XP", "XN", "SP", "VDD", 1.5, 0.15,
+              why="cross-coupled pair, 1.5 um against 3.5 fF of wiring on XP and XN")
+    sheet.mos("pfet_01v8", "M4", 500, 150, "XN", "XP", "SN", "VDD", 1.5, 0.15)
+    sheet.mos("nfet_01v8", "M5", 300, 300, "XP", "XN", "VSS", "VSS", 1.5, 0.15)
+    sheet.mos("nfet_01v8", "M6", 500, 300, "XN", "XP", "VSS", "VSS", 1.5, 0.15)
     for i, net in enumerate(("XP", "XN", "SP", "SN")):
         sheet.mos("nfet_01v8", "MR%d" % (i + 1), 700 + 150 * i, 300, net, "CLKN", "VSS", "VSS", 0.42, 0.15,
                   why="reset to VSS" if i == 0 else "")
@@ -175,11 +175,11 @@ def latch():
     for side, (out, other, x_in) in enumerate((("OUTP", "OUTN", "XN"), ("OUTN", "OUTP", "XP"))):
         x = 1400 + 350 * side
         mid = "M" + out
-        sheet.mos("pfet_01v8", "MS%d" % (4 * side + 1), x, 0, mid, x_in, "VDD", "VDD", 1.26, 0.15,
+        sheet.mos("pfet_01v8", "MS%d" % (4 * side + 1), x, 0, mid, x_in, "VDD", "VDD", 1.9, 0.15,
                   why="NOR gate, loaded by one output buffer" if side == 0 else "")
-        sheet.mos("pfet_01v8", "MS%d" % (4 * side + 2), x, 150, out, other, mid, "VDD", 1.26, 0.15)
-        sheet.mos("nfet_01v8", "MS%d" % (4 * side + 3), x, 300, out, x_in, "VSS", "VSS", 0.42, 0.15)
-        sheet.mos("nfet_01v8", "MS%d" % (4 * side + 4), x + 150, 300, out, other, "VSS", "VSS", 0.42, 0.15)
+        sheet.mos("pfet_01v8", "MS%d" % (4 * side + 2), x, 150, out, other, mid, "VDD", 1.9, 0.15)
+        sheet.mos("nfet_01v8", "MS%d" % (4 * side + 3), x, 300, out, x_in, "VSS", "VSS", 0.64, 0.15)
+        sheet.mos("nfet_01v8", "MS%d" % (4 * side + 4), x + 150, 300, out, other, "VSS", "VSS", 0.64, 0.15)
     sheet.write(LATCH_PORTS)
     return write_symbol("latch", LATCH_PORTS)
 
@@ -208,9 +208,9 @@ def trimdac():
         sheet.inverter("I%d" % bit, x, 0, "T[%d]" % bit, "TN%d" % bit, width / fingers, width / fingers, why, fingers)
         sheet.inverter("J%d" % bit, x + 200, 0, "TN%d" % bit, "TP%d" % bit, width / fingers, width / fingers,
                        mult=fingers)
-        sheet.mos("nfet_01v8", "MCP%d" % bit, x, 300, "TP%d" % bit, "NP", "TP%d" % bit, "VSS", 0.42, 0.15,
-                  mult=weight, why="%d unit(s), 0.32 fF switched each" % weight)
-        sheet.mos("nfet_01v8", "MCN%d" % bit, x + 200, 300, "TN%d" % bit, "NN", "TN%d" % bit, "VSS", 0.42, 0.15,
+        sheet.mos("nfet_01v8", "MCP%d" % bit, x, 300, "TP%d" % bit, "NP", "TP%d" % bit, "VSS", 0.47, 0.15,
+                  mult=weight, why="%d unit(s), 0.47 um wide for 15 mV of range at ss cold" % weight)
+        sheet.mos("nfet_01v8", "MCN%d" % bit, x + 200, 300, "TN%d" % bit, "NN", "TN%d" % bit, "VSS", 0.47, 0.15,
                   mult=weight)
     sheet.write(TRIM_PORTS)
     return write_symbol("trimdac", TRIM_PORTS)

@@ -9,7 +9,7 @@ from pathlib import Path
 from satvo import controller, dc, spice
 
 ROOT     = Path(__file__).resolve().parent.parent
-CELLS    = ["bootstrap", "cdac", "preamp", "latch", "trimdac"]
+CELLS    = ["bootstrap", "cdac", "comparator"]
 PERIOD   = 6.25e-9
 CYCLES   = 16
 BITS     = 10
