@@ -147,3 +147,32 @@ comparator, because narrower devices take another model bin. Eight fingers of 2 
 and four of 4 um gave 2.48 ns (comparator_delay, schematic, ss_cold, 0.8 V). Four fingers of 4 um were kept,
 and the preamplifier tail widened from 1.5 um to 2 um, which gave 2.05 ns at 1 mV and 2.24 ns at 0.25 mV. The
 largest trim step rose from 0.98 mV to 1.05 mV (trim bench, schematic, ff_hot, 1.0 V), inside the 1.2 mV limit.
+
+20. Channel-routed latch too slow
+=================================
+
+The first drawn comparator joined every logic gate input through a metal3 link across its row pair, which put
+12.4 fF of wiring on XP and XN, 11 fF on QP and QN and 21 fF on PP and PN. Its decision at 0.25 mV took
+3.69 ns (comparator_delay on the extraction, ss_cold, 0.8 V). The latch, SR latch, output and clock buffers
+were redrawn as one row of columns in the manner of a standard cell, with the cross-coupled pairs at the
+axis, which brought XP and XN to 3.5 fF and QP and QN to 4.0 fF and the decision to 2.97 ns.
+
+21. Generator gate contacts on both sides
+=========================================
+
+The kit's generator alternates the gate contacts of a multi-finger 0.15 um device between its two sides, and
+the contacts broke the first-metal spacing rule in Magic's DRC. The trim drivers of bits 4 and 5 are drawn as
+separate single-finger devices of 1.68 um, and the schematic repeats them with ``mult``.
+
+22. Drawn comparator slow and short of trim range
+=================================================
+
+On its extraction the comparator took 2.70 ns at 1 mV and 2.97 ns at 0.25 mV (comparator_delay, ss_cold,
+0.8 V), and the trim range fell to 13.4 mV with a 0.43 mV step (trim bench, same corner), because 20 fF of
+wiring on each of PP and PN diluted the trim units and slowed the integration. Widths scaled in a copy of the
+extracted netlist showed where the time went: a doubled preamplifier tail gave 2.54 ns, and wider latch,
+cross-coupled and NOR devices on top of it 2.22 ns. The preamplifier tail grew to 2 x 2 um, the latch input
+pair to 3 um, its tail to 2 x 3 um, the cross-coupled devices to 1.5 um, the NOR gates to 1.9 um and
+0.64 um, and the trim units from 0.42 um to 0.47 um wide. The extraction then gave 2.10 ns and 2.33 ns at
+ss_cold and 0.8 V, a range of 16.1 mV with a 0.52 mV step there, and a largest step of 1.06 mV at ff_hot and
+1.0 V. A trim unit 0.17 um long was tried first and broke the diffusion spacing of the unit array.
