@@ -137,10 +137,13 @@ def figures(text, inputs, vdd, vref):
              for index in range(len(inputs))]
     trim = dc.code_from_bits([0] * (BITS - TRIM) + [dc.logic_level(values[f"trim_{bit}"], vdd) for bit in reversed(range(TRIM))])
     result = dc.dc_figures(inputs, codes, vref)
+    offset = dc.offset_fit(inputs, codes, vref)["offset_lsb"]
     conversions = len(inputs)
     return codes, {
         "dc_error_lsb": result["dc_error_lsb"],
         "gain_error_pct": result["gain_error_pct"],
+        "offset_lsb": abs(offset),
+        "offset_signed_lsb": offset,
         "supply_current_ua": -values["supply_avg"] * 1e6,
         "ref_charge_pc": -values["ref_integral"] / conversions * 1e12,
         "trim_code": trim,
@@ -160,10 +163,14 @@ def main():
 
     text = spice.run(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], inputs, process, vdd, vcm, vref), folder, "converter")
     codes, values = figures(text, inputs, vdd, vref)
-    reference = spice.read_values(spice.run(calibration_deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, vcm, vref),
-                                            folder, "calibration"), ["trim_code"])["trim_code"]
-    values["trim_code_reference"] = reference
-    values["trim_code_error"] = abs(values["trim_code"] - reference)
+
+    # The comparator alone takes other mismatch draws than the one in the converter, so samples skip the reference.
+    if not os.environ.get("SIGNOFF_SEED"):
+        reference = spice.read_values(spice.run(calibration_deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, vcm, vref),
+                                                folder, "calibration"), ["trim_code"])["trim_code"]
+        values["trim_code_reference"] = reference
+        values["trim_code_error"] = abs(values["trim_code"] - reference)
+
     for index, (vin, code) in enumerate(zip(inputs, codes)):
         print(f"input{index + 1} = {vin:.6f}")
         print(f"code{index + 1} = {code}")

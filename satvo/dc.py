@@ -37,18 +37,26 @@ def logic_level(volts, vdd):
     return int(volts >= 0.5 * vdd)
 
 
+def centred(inputs, codes, vref):
+    """Ideal positions and codes about the zero-input centre, both in LSB, after checking the pairs."""
+    if len(inputs) != len(codes) or len(inputs) < 2:
+        raise ValueError("need at least two inputs, each with its code")
+    if not all(math.isfinite(vin) for vin in inputs):
+        raise ValueError("an input is not a finite voltage")
+    if any(code != int(code) or not 0 <= code < 2 ** BITS for code in codes):
+        raise ValueError("a code is no whole number within the converter's range")
+    ideal = [ideal_position(vin, vref) - (MID - 0.5) for vin in inputs]
+    measured = [code - (MID - 0.5) for code in codes]
+    return ideal, measured
+
+
 def dc_figures(inputs, codes, vref):
     """Gain error (%) and the worst code error (LSB) once the gain is divided out.
 
     The gain is the least-squares slope of code about the zero-input centre against the ideal position, through
     the origin, because the offset is the calibration's to remove and must show in the error.
     """
-    if len(inputs) != len(codes) or len(inputs) < 2:
-        raise ValueError("need at least two inputs, each with its code")
-    ideal = [ideal_position(vin, vref) - (MID - 0.5) for vin in inputs]
-    measured = [code - (MID - 0.5) for code in codes]
-    if any(not 0 <= code < 2 ** BITS for code in codes):
-        raise ValueError("a code lies outside the converter's range")
+    ideal, measured = centred(inputs, codes, vref)
     denominator = sum(value * value for value in ideal)
     if denominator == 0:
         raise ValueError("the inputs give no span to fit a gain on")
@@ -56,6 +64,19 @@ def dc_figures(inputs, codes, vref):
     errors = [y - gain * x for x, y in zip(ideal, measured)]
     worst = max(range(len(errors)), key=lambda index: abs(errors[index]))
     return {"gain_error_pct": 100 * (gain - 1), "dc_error_lsb": abs(errors[worst]), "worst_input": worst, "errors": errors}
+
+
+def offset_fit(inputs, codes, vref):
+    """Least-squares gain and offset of code against ideal position; the offset is signed, in LSB of code."""
+    ideal, measured = centred(inputs, codes, vref)
+    count = len(ideal)
+    mean_x, mean_y = sum(ideal) / count, sum(measured) / count
+    spread = sum((x - mean_x) ** 2 for x in ideal)
+    if spread == 0:
+        raise ValueError("the inputs give no span to fit a gain on")
+    gain = sum((x - mean_x) * (y - mean_y) for x, y in zip(ideal, measured)) / spread
+    offset = mean_y - gain * mean_x
+    return {"gain": gain, "offset_lsb": offset}
 
 
 def spread_inputs(vref, count=8, span=1.05):

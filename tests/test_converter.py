@@ -54,6 +54,16 @@ def test_figures_from_printed_values():
     assert values["ref_charge_pc"] == pytest.approx(12 / len(inputs))
 
 
+@pytest.mark.parametrize("shift", [2, -2])
+def test_offset_is_printed_as_a_magnitude_and_signed(shift):
+    inputs = dc.spread_inputs(VREF)
+    shifted = [round(dc.ideal_position(vin, VREF)) + shift for vin in inputs]
+    _, values = converter.figures(printed(shifted), inputs, VDD, VREF)
+    assert values["offset_lsb"] == pytest.approx(2, abs=1e-6)
+    assert values["offset_signed_lsb"] == pytest.approx(shift, abs=1e-6)
+    assert values["dc_error_lsb"] > 1.5
+
+
 def test_codes_read_msb_first():
     inputs = dc.spread_inputs(VREF)
     ideal = [round(dc.ideal_position(vin, VREF)) for vin in inputs]

@@ -4,7 +4,7 @@
 
 import pytest
 
-from satvo.dc import code_from_bits, dc_figures, ideal_position, logic_level, lsb, spread_inputs
+from satvo.dc import code_from_bits, dc_figures, ideal_position, logic_level, lsb, offset_fit, spread_inputs
 
 VREF = 1.2
 
@@ -78,6 +78,47 @@ def test_bad_inputs_raise():
         dc_figures([0.0, 0.0], [512, 512], VREF)
     with pytest.raises(ValueError):
         dc_figures(inputs, [1024] + ideal_codes(inputs)[1:], VREF)
+
+
+# ------------------------------------------------------------------------------
+# Offset
+# ------------------------------------------------------------------------------
+
+def test_offset_fit_of_ideal_codes_is_zero():
+    inputs = spread_inputs(VREF)
+    fit = offset_fit(inputs, ideal_codes(inputs), VREF)
+    assert fit["offset_lsb"] == pytest.approx(0, abs=1e-9)
+    assert fit["gain"] == pytest.approx(1, abs=1e-9)
+
+
+@pytest.mark.parametrize("shift", [3, -2])
+def test_offset_fit_returns_the_shift_with_its_sign(shift):
+    inputs = spread_inputs(VREF)
+    fit = offset_fit(inputs, [code + shift for code in ideal_codes(inputs, gain=0.95)], VREF)
+    assert fit["offset_lsb"] == pytest.approx(shift, abs=0.05)
+    assert fit["gain"] == pytest.approx(0.95, abs=1e-3)
+
+
+def test_offset_fit_keeps_the_offset_out_of_the_gain():
+    inputs = spread_inputs(VREF)
+    codes = [code + 1 for code in ideal_codes(inputs)]
+    assert offset_fit(inputs, codes, VREF)["gain"] == pytest.approx(1, abs=1e-9)
+    assert offset_fit(inputs[::-1], codes[::-1], VREF)["offset_lsb"] == pytest.approx(1, abs=1e-9)
+
+
+def test_offset_fit_rejects_bad_inputs():
+    inputs = spread_inputs(VREF)
+    codes = ideal_codes(inputs)
+    with pytest.raises(ValueError):
+        offset_fit(inputs, codes[:-1], VREF)
+    with pytest.raises(ValueError):
+        offset_fit([0.1, 0.1], [554, 554], VREF)
+    with pytest.raises(ValueError):
+        offset_fit(inputs, [-1] + codes[1:], VREF)
+    with pytest.raises(ValueError):
+        offset_fit([float("nan")] + inputs[1:], codes, VREF)
+    with pytest.raises(ValueError):
+        offset_fit(inputs, [512.5] + codes[1:], VREF)
 
 
 # ------------------------------------------------------------------------------
