@@ -39,10 +39,14 @@ def conversion_start(index):
 
 
 def stimulus(inputs, vcm):
-    """Pin voltages: input i is converted in conversion SETTLE + i, and applied half-way through the one before."""
+    """Pin voltages: input i is converted in conversion SETTLE + i, and applied half-way through the one before.
+
+    Each input moves a quarter cycle after a clock edge. With the input breakpoint on the edge itself, the
+    bridges' events fell on round times and ngspice stopped with a timestep too small at ss_cold.
+    """
     pins = {1: [(0.0, vcm + inputs[0] / 2)], -1: [(0.0, vcm - inputs[0] / 2)]}
     for index, vin in enumerate(inputs[1:], start=1):
-        at = conversion_start(SETTLE + index - 1) + CYCLES * PERIOD / 2
+        at = conversion_start(SETTLE + index - 1) + CYCLES * PERIOD / 2 + PERIOD / 4
         for sign, points in pins.items():
             points += [(at, points[-1][1]), (at + 1e-9, vcm + sign * vin / 2)]
     return [" ".join(f"{time * 1e9:.4f}n {volts:.6f}" for time, volts in pins[sign]) for sign in (1, -1)]

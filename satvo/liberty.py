@@ -10,6 +10,12 @@ import numpy as np
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
+# input edges that launch each output edge
+SENSES = {"positive_unate": {"rise": ("rise",), "fall": ("fall",)},
+          "negative_unate": {"rise": ("fall",), "fall": ("rise",)},
+          "non_unate":      {"rise": ("rise", "fall"), "fall": ("rise", "fall")}}
+LAUNCH = {"rising_edge": ("rise",), "falling_edge": ("fall",)}
+
 
 # ------------------------------------------------------------------------------
 # Reading
@@ -50,8 +56,8 @@ def table(text, name):
     return np.array(slews), np.array(loads), grid.reshape(len(slews), len(loads))
 
 
-def timing_group(text, cell, pin, related, kind=None):
-    """The body of one timing group of one pin of one cell, picked by related pin and timing type."""
+def timing_groups(text, cell, pin, related):
+    """The bodies of every timing group of one pin of one cell with the given related pin."""
     match = re.search(rf"\bcell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)\s*{{", text)
     if not match:
         raise ValueError(f"no cell {cell}")
@@ -60,20 +66,50 @@ def timing_group(text, cell, pin, related, kind=None):
     if not match:
         raise ValueError(f"no pin {pin} in {cell}")
     pin_body = group(body, match.start())
-    for timing in re.finditer(r"\btiming\s*\(\s*\)\s*{", pin_body):
-        timing_body = group(pin_body, timing.start())
-        if not re.search(rf"related_pin\s*:\s*\"?{re.escape(related)}\"?\s*;", timing_body):
-            continue
-        if kind and not re.search(rf"timing_type\s*:\s*\"?{kind}\"?\s*;", timing_body):
-            continue
-        return timing_body
+    bodies = [group(pin_body, timing.start()) for timing in re.finditer(r"\btiming\s*\(\s*\)\s*{", pin_body)]
+    return [body for body in bodies if re.search(rf"related_pin\s*:\s*\"?{re.escape(related)}\"?\s*;", body)]
+
+
+def attribute(body, name):
+    match = re.search(rf"\b{name}\s*:\s*\"?(\w+)\"?\s*;", body)
+    return match[1] if match else None
+
+
+def timing_group(text, cell, pin, related, kind=None):
+    """The body of one timing group of one pin of one cell, picked by related pin and timing type."""
+    for body in timing_groups(text, cell, pin, related):
+        if not kind or attribute(body, "timing_type") == kind:
+            return body
     raise ValueError(f"no {kind or 'timing'} arc {related} to {pin} in {cell}")
 
 
+def arcs(text, cell, pin, related):
+    """Every delay arc of one cell from one related pin: its sense, the input edges that launch it, and four tables.
+
+    A multiplexer's select pin has a positive and a negative arc, and a flip-flop's clock arc is launched by the
+    rising edge alone, so a chain must follow all of them.
+    """
+    found = []
+    for body in timing_groups(text, cell, pin, related):
+        kind = attribute(body, "timing_type") or "combinational"
+        sense = attribute(body, "timing_sense")
+        if kind in LAUNCH:
+            launch = {edge: LAUNCH[kind] for edge in ("rise", "fall")}
+        elif kind == "combinational" and sense in SENSES:
+            launch = {edge: SENSES[sense][edge] for edge in ("rise", "fall")}
+        elif kind == "combinational":
+            raise ValueError(f"arc {related} to {pin} in {cell} has no timing sense")
+        else:
+            continue
+        found.append({"sense": sense, "launch": launch, **{name: table(body, name) for name in TABLES}})
+    if not found:
+        raise ValueError(f"no delay arc {related} to {pin} in {cell}")
+    return found
+
+
 def arc(text, cell, pin, related):
-    """The four delay and transition tables of one timing arc of one cell."""
-    body = timing_group(text, cell, pin, related)
-    return {name: table(body, name) for name in TABLES}
+    """The first delay arc of one cell from one related pin."""
+    return arcs(text, cell, pin, related)[0]
 
 
 def setup(text, cell, pin, related, clock_slew, data_slew):
@@ -103,15 +139,29 @@ def lookup(entry, slew, load):
 
 
 def chain_delay(stages, input_slew):
-    """Rising and falling output delay of non-inverting stages, each (arc, load)."""
-    delays = {}
-    for edge in ("rise", "fall"):
-        total, slew = 0.0, input_slew
-        for entry, load in stages:
-            total += lookup(entry[f"cell_{edge}"], slew, load)
-            slew = lookup(entry[f"{edge}_transition"], slew, load)
-        delays[edge] = total
-    return delays
+    """Latest rising and falling output of a chain of stages, each (arcs, load), from a rising edge at its input.
+
+    Each stage keeps, for each output edge, the latest arrival over its arcs and launching edges, with that
+    arrival's slew.
+    """
+    arrivals = {"rise": (0.0, input_slew)}
+    for entries, load in stages:
+        latest = {}
+        for entry in entries:
+            for edge in ("rise", "fall"):
+                for source in entry["launch"][edge]:
+                    if source not in arrivals:
+                        continue
+                    time, slew = arrivals[source]
+                    candidate = (time + lookup(entry[f"cell_{edge}"], slew, load), lookup(entry[f"{edge}_transition"], slew, load))
+                    if edge not in latest or candidate[0] > latest[edge][0]:
+                        latest[edge] = candidate
+        if not latest:
+            raise ValueError("a stage has no arc from the edges that reach it")
+        arrivals = latest
+    if set(arrivals) != {"rise", "fall"}:
+        raise ValueError(f"the chain gives only a {', '.join(arrivals)} edge at its output")
+    return {edge: time for edge, (time, _) in arrivals.items()}
 
 
 # ------------------------------------------------------------------------------
@@ -122,30 +172,51 @@ LIBRARY    = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib
 PREFIX     = "sky130_fd_sc_hd__"
 CLOCK_SLEW = 0.10          # ns at the flip-flop clock pin
 DATA_SLEW  = 0.10          # ns of the comparator output at pin cmp
-STAGES     = [             # cell, output pin, input pin, load in pF
-    ("dfrtp_1", "Q", "CLK", 0.004),
-    ("and2_1",  "X", "A",   0.004),
-    ("buf_2",   "X", "A",   0.020),
-]
+
+# The analog corner of each bridge process and the Liberty corner that times it. The supply is at or below
+# the analog corner's. No ff library lies between 1.65 V and 1.95 V, and of those at or below 1.9 V the
+# 100 C ones are nearest to 85 C.
+CORNERS    = {"ss": "ss_n40C_1v60", "tt": "tt_025C_1v80", "ff": "ff_100C_1v65"}
+
+# Paths from a register to a pin, from a Yosys synthesis of rtl/controller.sv to sky130_fd_sc_hd at tt with
+# loads from its fanout, each ending in the buffer that drives the pin. The steered chain is the slowest
+# UP and DN path (DN[4]), which has four gate levels, and the trim chain is the slowest TRIM path, whose
+# multiplexer select comes from the state register.
+CHAINS     = {             # cell, output pin, input pin, load in pF
+    "registered": [("dfrtp_1",  "Q", "CLK",  0.004),
+                   ("buf_2",    "X", "A",    0.020)],
+    "trim":       [("dfrtp_1",  "Q", "CLK",  0.057),
+                   ("mux2_1",   "X", "S",    0.002),
+                   ("buf_2",    "X", "A",    0.020)],
+    "steered":    [("dfrtp_1",  "Q", "CLK",  0.012),
+                   ("nor2b_1",  "Y", "B_N",  0.008),
+                   ("nand2b_1", "Y", "A_N",  0.004),
+                   ("a21boi_0", "Y", "B1_N", 0.006),
+                   ("nor2b_1",  "Y", "B_N",  0.002),
+                   ("buf_2",    "X", "A",    0.020)],
+}
 
 
 def bridge_figures(pdk_root, corner):
-    """Clock to output of the steered output chain and setup of the decision flip-flop, in ns."""
+    """Clock to output of each chain, rise and fall, and setup of the decision flip-flop, in ns."""
     text = (Path(pdk_root) / LIBRARY.format(corner=corner)).read_text()
-    stages = [(arc(text, PREFIX + cell, pin, related), load) for cell, pin, related, load in STAGES]
-    delays = chain_delay(stages, CLOCK_SLEW)
+    figures = {}
+    for name, chain in CHAINS.items():
+        stages = [(arcs(text, PREFIX + cell, pin, related), load) for cell, pin, related, load in chain]
+        delays = chain_delay(stages, CLOCK_SLEW)
+        figures |= {f"{name}_rise": delays["rise"], f"{name}_fall": delays["fall"]}
     setups = setup(text, PREFIX + "dfrtp_1", "D", "CLK", CLOCK_SLEW, DATA_SLEW)
-    return {"rise": delays["rise"], "fall": delays["fall"], "setup_rise": setups["rise"], "setup_fall": setups["fall"]}
+    return figures | {"setup_rise": setups["rise"], "setup_fall": setups["fall"]}
 
 
 def main(argv):
-    if len(argv) < 3:
-        raise SystemExit("usage: python3 -m satvo.liberty PDK_ROOT CORNER...")
-    print(f"{'corner':14s} {'rise':>7s} {'fall':>7s} {'setup_r':>8s} {'setup_f':>8s}")
-    for corner in argv[2:]:
+    if len(argv) != 2:
+        raise SystemExit("usage: python3 -m satvo.liberty PDK_ROOT")
+    names = [f"{name}_{edge}" for name in CHAINS for edge in ("rise", "fall")] + ["setup_rise", "setup_fall"]
+    print(f"{'process':8s} {'library':14s}" + "".join(f" {name:>16s}" for name in names))
+    for process, corner in CORNERS.items():
         figures = bridge_figures(argv[1], corner)
-        print(f"{corner:14s} {figures['rise']:7.3f} {figures['fall']:7.3f} "
-              f"{figures['setup_rise']:8.3f} {figures['setup_fall']:8.3f}")
+        print(f"{process:8s} {corner:14s}" + "".join(f" {figures[name]:16.3f}" for name in names))
 
 
 if __name__ == "__main__":

@@ -33,6 +33,15 @@ def test_each_input_settles_before_its_own_sampling():
         assert change + 1e-9 < converter.conversion_start(converter.SETTLE + index)
 
 
+def test_inputs_move_away_from_clock_edges():
+    pin_p, _ = converter.stimulus(dc.spread_inputs(VREF), 0.9)
+    times = [float(word[:-1]) * 1e-9 for word in pin_p.split()[2::2]]
+    assert len(times) == 14
+    for time in times:
+        phase = (time - converter.edge(0)) % (converter.PERIOD / 2)
+        assert 0.5e-9 < phase < converter.PERIOD / 2 - 0.5e-9
+
+
 def test_pins_carry_half_the_input_each_way():
     pin_p, pin_n = converter.stimulus([0.4, -0.2], 0.9)
     assert pin_p.split()[1] == "1.100000" and pin_n.split()[1] == "0.700000"
