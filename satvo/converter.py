@@ -39,10 +39,14 @@ def conversion_start(index):
 
 
 def stimulus(inputs, vcm):
-    """Pin voltages: input i is converted in conversion SETTLE + i, and applied half-way through the one before."""
+    """Pin voltages: input i is converted in conversion SETTLE + i, and applied half-way through the one before.
+
+    Each input moves a quarter cycle after a clock edge. With the input breakpoint on the edge itself, the
+    bridges' events fell on round times and ngspice stopped with a timestep too small at ss_cold.
+    """
     pins = {1: [(0.0, vcm + inputs[0] / 2)], -1: [(0.0, vcm - inputs[0] / 2)]}
     for index, vin in enumerate(inputs[1:], start=1):
-        at = conversion_start(SETTLE + index - 1) + CYCLES * PERIOD / 2
+        at = conversion_start(SETTLE + index - 1) + CYCLES * PERIOD / 2 + PERIOD / 4
         for sign, points in pins.items():
             points += [(at, points[-1][1]), (at + 1e-9, vcm + sign * vin / 2)]
     return [" ".join(f"{time * 1e9:.4f}n {volts:.6f}" for time, volts in pins[sign]) for sign in (1, -1)]
@@ -137,10 +141,13 @@ def figures(text, inputs, vdd, vref):
              for index in range(len(inputs))]
     trim = dc.code_from_bits([0] * (BITS - TRIM) + [dc.logic_level(values[f"trim_{bit}"], vdd) for bit in reversed(range(TRIM))])
     result = dc.dc_figures(inputs, codes, vref)
+    offset = dc.offset_fit(inputs, codes, vref)["offset_lsb"]
     conversions = len(inputs)
     return codes, {
         "dc_error_lsb": result["dc_error_lsb"],
         "gain_error_pct": result["gain_error_pct"],
+        "offset_lsb": abs(offset),
+        "offset_signed_lsb": offset,
         "supply_current_ua": -values["supply_avg"] * 1e6,
         "ref_charge_pc": -values["ref_integral"] / conversions * 1e12,
         "trim_code": trim,
@@ -160,10 +167,14 @@ def main():
 
     text = spice.run(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], inputs, process, vdd, vcm, vref), folder, "converter")
     codes, values = figures(text, inputs, vdd, vref)
-    reference = spice.read_values(spice.run(calibration_deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, vcm, vref),
-                                            folder, "calibration"), ["trim_code"])["trim_code"]
-    values["trim_code_reference"] = reference
-    values["trim_code_error"] = abs(values["trim_code"] - reference)
+
+    # The comparator alone takes other mismatch draws than the one in the converter, so samples skip the reference.
+    if not os.environ.get("SIGNOFF_SEED"):
+        reference = spice.read_values(spice.run(calibration_deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, vcm, vref),
+                                                folder, "calibration"), ["trim_code"])["trim_code"]
+        values["trim_code_reference"] = reference
+        values["trim_code_error"] = abs(values["trim_code"] - reference)
+
     for index, (vin, code) in enumerate(zip(inputs, codes)):
         print(f"input{index + 1} = {vin:.6f}")
         print(f"code{index + 1} = {code}")

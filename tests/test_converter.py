@@ -33,6 +33,15 @@ def test_each_input_settles_before_its_own_sampling():
         assert change + 1e-9 < converter.conversion_start(converter.SETTLE + index)
 
 
+def test_inputs_move_away_from_clock_edges():
+    pin_p, _ = converter.stimulus(dc.spread_inputs(VREF), 0.9)
+    times = [float(word[:-1]) * 1e-9 for word in pin_p.split()[2::2]]
+    assert len(times) == 14
+    for time in times:
+        phase = (time - converter.edge(0)) % (converter.PERIOD / 2)
+        assert 0.5e-9 < phase < converter.PERIOD / 2 - 0.5e-9
+
+
 def test_pins_carry_half_the_input_each_way():
     pin_p, pin_n = converter.stimulus([0.4, -0.2], 0.9)
     assert pin_p.split()[1] == "1.100000" and pin_n.split()[1] == "0.700000"
@@ -52,6 +61,16 @@ def test_figures_from_printed_values():
     assert values["dc_error_lsb"] == pytest.approx(0, abs=1e-9)
     assert values["supply_current_ua"] == pytest.approx(64)
     assert values["ref_charge_pc"] == pytest.approx(12 / len(inputs))
+
+
+@pytest.mark.parametrize("shift", [2, -2])
+def test_offset_is_printed_as_a_magnitude_and_signed(shift):
+    inputs = dc.spread_inputs(VREF)
+    shifted = [round(dc.ideal_position(vin, VREF)) + shift for vin in inputs]
+    _, values = converter.figures(printed(shifted), inputs, VDD, VREF)
+    assert values["offset_lsb"] == pytest.approx(2, abs=1e-6)
+    assert values["offset_signed_lsb"] == pytest.approx(shift, abs=1e-6)
+    assert values["dc_error_lsb"] > 1.5
 
 
 def test_codes_read_msb_first():
