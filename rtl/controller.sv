@@ -182,16 +182,46 @@ module controller (
     end
 
     // --------------------------------------------------------------------------
+    // DAC drive registers
+    // --------------------------------------------------------------------------
+
+    // Each bit's pair of registers takes pin cmp at the edge that ends the cycle
+    // in which that bit is decided, the same edge as the decision flip-flop, so
+    // that UP and DN leave registers with no gate behind them. Only the enable
+    // multiplexer stands between pin cmp and these registers, because the clear
+    // never coincides with a decision. Bit 0 drives no capacitor pair.
+    logic [9:0] deciding;
+    logic       clearing;
+    logic [8:0] up_held;
+    logic [8:0] dn_held;
+
+    assign deciding = (state != CONVERT)      ? 10'd0 :
+                      (cycle == FIRST_DECIDE) ? 10'b10_0000_0000 :
+                                                fresh >> 1;
+    assign clearing = state != CONVERT || cycle == LAST_CYCLE - 4'd1;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            up_held <= 9'd0;
+            dn_held <= 9'd0;
+        end else begin
+            for (int bit_index = 1; bit_index < 10; bit_index++)
+                if (deciding[bit_index]) begin
+                    up_held[bit_index - 1] <= cmp;
+                    dn_held[bit_index - 1] <= !cmp;
+                end else if (clearing) begin
+                    up_held[bit_index - 1] <= 1'b0;
+                    dn_held[bit_index - 1] <= 1'b0;
+                end
+        end
+    end
+
+    // --------------------------------------------------------------------------
     // Outputs
     // --------------------------------------------------------------------------
 
-    // up and dn follow the registers through one steering level; the bit just
-    // taken comes straight from the decision flip-flop.
-    logic [9:0] drive;
-
-    assign drive = (state == CONVERT) ? decided : 10'd0;
-    assign up    = drive[9:1] &  steer[9:1];
-    assign dn    = drive[9:1] & ~steer[9:1];
-    assign trim  = (state == CAL_SEARCH) ? sar[9:4] : trim_held;
+    assign up   = up_held;
+    assign dn   = dn_held;
+    assign trim = (state == CAL_SEARCH) ? sar[9:4] : trim_held;
 
 endmodule

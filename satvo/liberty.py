@@ -179,40 +179,52 @@ DATA_SLEW  = 0.10          # ns of the comparator output at pin cmp
 CORNERS    = {"ss": "ss_n40C_1v60", "tt": "tt_025C_1v80", "ff": "ff_100C_1v65"}
 
 # Paths from a register to a pin, from a Yosys synthesis of rtl/controller.sv to sky130_fd_sc_hd at tt with
-# loads from its fanout, each ending in the buffer that drives the pin. The steered chain is the slowest
-# UP and DN path (DN[4]), which has four gate levels, and the trim chain is the slowest TRIM path, whose
-# multiplexer select comes from the state register.
+# loads from its fanout, each ending in the buffer that drives the pin. UP, DN, SAMPLE, SHORT and the status
+# outputs leave registers; the trim chain is the slowest TRIM path, whose multiplexer select comes from the
+# state register.
 CHAINS     = {             # cell, output pin, input pin, load in pF
     "registered": [("dfrtp_1",  "Q", "CLK",  0.004),
                    ("buf_2",    "X", "A",    0.020)],
     "trim":       [("dfrtp_1",  "Q", "CLK",  0.057),
                    ("mux2_1",   "X", "S",    0.002),
                    ("buf_2",    "X", "A",    0.020)],
-    "steered":    [("dfrtp_1",  "Q", "CLK",  0.012),
-                   ("nor2b_1",  "Y", "B_N",  0.008),
-                   ("nand2b_1", "Y", "A_N",  0.004),
-                   ("a21boi_0", "Y", "B1_N", 0.006),
-                   ("nor2b_1",  "Y", "B_N",  0.002),
-                   ("buf_2",    "X", "A",    0.020)],
 }
+
+# Pin cmp reaches the UP and DN registers through their enable multiplexer, so the bridge takes it late by
+# that multiplexer's data arc and the flip-flop's setup. An inverting multiplexer is taken, because the
+# non-inverting one is 0.6 ns slower on a falling input at the slow corner.
+CAPTURE    = ("mux2i_1", "Y", "A1", 0.002)
+
+
+def capture_time(entry, setups, slew, load):
+    """Time from an edge at the multiplexer input to the clock edge that still takes it, for each input edge."""
+    if entry["sense"] == "positive_unate":
+        turned = {"rise": "rise", "fall": "fall"}
+    elif entry["sense"] == "negative_unate":
+        turned = {"rise": "fall", "fall": "rise"}
+    else:
+        raise ValueError("the capture arc must be unate")
+    return {edge: lookup(entry[f"cell_{turned[edge]}"], slew, load) + setups[turned[edge]] for edge in ("rise", "fall")}
 
 
 def bridge_figures(pdk_root, corner):
-    """Clock to output of each chain, rise and fall, and setup of the decision flip-flop, in ns."""
+    """Clock to output of each chain and the capture time of pin cmp, rise and fall, in ns."""
     text = (Path(pdk_root) / LIBRARY.format(corner=corner)).read_text()
     figures = {}
     for name, chain in CHAINS.items():
         stages = [(arcs(text, PREFIX + cell, pin, related), load) for cell, pin, related, load in chain]
         delays = chain_delay(stages, CLOCK_SLEW)
         figures |= {f"{name}_rise": delays["rise"], f"{name}_fall": delays["fall"]}
+    cell, pin, related, load = CAPTURE
     setups = setup(text, PREFIX + "dfrtp_1", "D", "CLK", CLOCK_SLEW, DATA_SLEW)
-    return figures | {"setup_rise": setups["rise"], "setup_fall": setups["fall"]}
+    capture = capture_time(arc(text, PREFIX + cell, pin, related), setups, DATA_SLEW, load)
+    return figures | {f"capture_{edge}": capture[edge] for edge in ("rise", "fall")}
 
 
 def main(argv):
     if len(argv) != 2:
         raise SystemExit("usage: python3 -m satvo.liberty PDK_ROOT")
-    names = [f"{name}_{edge}" for name in CHAINS for edge in ("rise", "fall")] + ["setup_rise", "setup_fall"]
+    names = [f"{name}_{edge}" for name in CHAINS for edge in ("rise", "fall")] + ["capture_rise", "capture_fall"]
     print(f"{'process':8s} {'library':14s}" + "".join(f" {name:>16s}" for name in names))
     for process, corner in CORNERS.items():
         figures = bridge_figures(argv[1], corner)
