@@ -110,9 +110,12 @@ class Sheet:
         self.fet("pfet_01v8", f"{name}P", x, y, pwidth, fingers, plate, gate, "VREF", "VREF")
         self.fet("nfet_01v8", f"{name}N", x, y + 100, nwidth, 1, plate, gate, "VSS", "VSS")
 
+    # The kit scales a MIM capacitor's mismatch by mult alone, so the instance
+    # format adds mult to the symbol's m.
     def mim(self, name, x, y, units, top, bottom, side=1):
         attributes = (f"name={name} model=cap_mim_m3_1 W={side} L={side} "
-                      f"MF={units} spiceprefix=X")
+                      f"MF={units} spiceprefix=X "
+                      f"format=\"@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF\"")
         self.place("sky130_fd_pr/cap_mim_m3_1.sym", "mim", x, y, attributes,
                    {"c0": top, "c1": bottom})
 
