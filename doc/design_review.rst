@@ -104,9 +104,72 @@ same columns.
      - Layout wiring on the latch nodes cuts the trim range below 15 mV while the trim rows pass on the schematic
      - medium
      - Trim, calibration and noise benches run on the extracted comparator at the same corners and limits once it is drawn
-     - open until the comparator is drawn
+     - trim, calibration, comparator_noise and comparator_delay on the extracted comparator
    * - S4
      - A trim code found at one input common mode is wrong at another
      - medium
      - Calibration trims at 0.8 V and measures at 1.0 V, and the reverse; users apply the working common mode before reset release
      - calibration (residual_offset_cm_mv)
+
+3. Review of the first cut
+==========================
+
+The first whole converter was read again with its netlists, benches, controller and bridges, and two short
+comparator runs were made. Five more cases were found. They are listed below with the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The converter never showed calibration removing an offset, and three mismatch samples found trim codes 5
+       and 6 above the code without mismatch
+     - high
+     - The converter also runs over mismatch samples at tt, with the offset left in the error, and prints its
+       trim code and the offset term of a gain and offset fit. The shift was traced to the draw itself: the
+       comparator's trip point at code 32, bisected inside the converter's own netlist and draw, was -2.06,
+       -4.38 and -2.94 mV for seeds 1 to 3, and the search ended on the highest code whose trip point lies below
+       zero in each. Over 90 seeds the converter's comparator gave a mean trip point of -0.05 mV and a sigma of
+       3.6 mV at code 32, so three high samples in a row come about once in 30. A controller slip that leaves the
+       trim code at 32 is planted and fails the offset row
+     - converter (conversion_mismatch, conversion_offset over two samples at tt), fault trim_stuck_mid
+   * - R12
+     - The comparator's output was the SR latch itself, and a 20 fF route moved the decision at 0.25 mV past
+       2.5 ns at ss_cold
+     - high
+     - An inverter drives each output from the opposite latch node. Every comparator bench and the converter load
+       both outputs with 20 fF, and the decision is timed on both outputs for both senses, the slowest reported
+     - comparator_delay (both overdrives, both outputs), calibration, converter
+   * - R13
+     - UP and DN were combinational from three registers, and the bridges timed ss_cold at a 1.76 V library with
+       one gate level
+     - medium
+     - Each corner is timed at a Liberty corner whose supply is at or below its own (ss_n40C_1v60 at ss_cold).
+       With every gate level of the synthesised controller the slowest DN path took 2.88 ns at ss_cold and the
+       DC error there rose to 5.2 LSB, so UP and DN now leave registers that take pin cmp through their enable
+       multiplexer at the edge that ends their bit's cycle. The bridges carry that multiplexer and the setup on
+       pin cmp. Routed delays wait for the controller's flow
+     - converter at ss_cold (dc_error_lsb), controller (failures); the flow's output delays are open
+   * - R14
+     - The trim bench saw 16 of 63 transitions and took steps unsigned
+     - medium
+     - The trim bench bisects every code at every corner and common mode, and a project row holds the least
+       signed step at zero or above. Every carry is one of those transitions
+     - trim (step_mv, least_step_mv, row trim_monotonic)
+   * - R15
+     - A pending reason said that the kit's mismatch leaves the capacitance of a MOS trim unit unchanged
+     - low
+     - The models that the benches include vary each device's threshold by a draw scaled with
+       1/sqrt(l*w*mult) (their oxide-thickness term is commented out), and a threshold shift moves the charge
+       that a trim unit switches. On the schematic the units of a bit were one device with mult and shared one
+       draw. The extracted comparator holds each unit as its own device, so every unit takes its own draw
+     - calibration on the extracted comparator (residual_offset_mv, final_step_mv over 16 samples)
+
+The second plan review's case 3 is covered now that the comparator is drawn. Its delay, noise, trim,
+calibration and converter benches run on the extraction at the corners and limits of the schematic rows, and
+``signoff/comparator.toml`` holds the decision time on the drawn block alone.

@@ -176,3 +176,26 @@ pair to 3 um, its tail to 2 x 3 um, the cross-coupled devices to 1.5 um, the NOR
 0.64 um, and the trim units from 0.42 um to 0.47 um wide. The extraction then gave 2.10 ns and 2.33 ns at
 ss_cold and 0.8 V, a range of 16.1 mV with a 0.52 mV step there, and a largest step of 1.06 mV at ff_hot and
 1.0 V. A trim unit 0.17 um long was tried first and broke the diffusion spacing of the unit array.
+
+23. Input steps on clock edges stopped ngspice
+==============================================
+
+With each DC input changing exactly on a clock edge, the bridges' events fell on the same round times and
+ngspice stopped with a timestep too small at ss_cold (converter bench). The converter bench now moves each
+input a quarter cycle after the edge.
+
+24. Combinational UP and DN too late at the slow corner
+=======================================================
+
+Once the bridges carried every gate level of the synthesised controller at ss_n40C_1v60, the slowest DN path
+(dfrtp_1, nor2b_1, nand2b_1, a21boi_0, nor2b_1 and buf_2) reached its pin 2.88 ns after the clock edge, so
+the DAC was still settling while the comparator integrated, and the worst DC error at ss_cold was 5.2 LSB
+(converter bench, schematic comparator). UP and DN now leave registers that take pin cmp, through their enable
+multiplexer, at the edge that ends their bit's cycle, which gives 1.09 ns from clock to pin at that corner.
+
+25. DAC capacitor mismatch scaled as one unit
+=============================================
+
+The DAC's MIM capacitors were netlisted with ``m`` alone, and the kit scales a MIM capacitor's mismatch by
+``mult``, so a capacitor of 128 units took the relative mismatch of a single unit. The instances now carry
+``mult`` equal to their unit count as well.
