@@ -7,6 +7,7 @@ import argparse
 import datetime
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CONFIG = "signoff/satvo.toml"
@@ -88,10 +89,12 @@ def main():
     parser.add_argument("-j", "--cores", type=int, default=8)
     arguments = parser.parse_args()
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
-    results = []
-    for index, crossing in enumerate(CROSSINGS):
-        results.append(run(index, crossing, arguments.cores))
-        print(f"{crossing[0]}: {results[-1][2] or 'done'}", flush=True)
+    # Three crossings at a time, each on its share of the cores
+    share = max(1, arguments.cores // 3)
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        results = list(pool.map(lambda job: run(*job, share), enumerate(CROSSINGS)))
+    for crossing, result in zip(CROSSINGS, results):
+        print(f"{crossing[0]}: {result[2] or 'done'}")
     RECORD.write_text(record(results, commit, datetime.date.today().isoformat()) + "\n")
     failed = [crossing[0] for crossing, result in zip(CROSSINGS, results) if result[2]]
     if failed:

@@ -131,13 +131,14 @@ comparator runs were made. Five more cases were found. They are listed below wit
        and 6 above the code without mismatch
      - high
      - The converter also runs over mismatch samples at tt, with the offset left in the error, and prints its
-       trim code and the offset term of a gain and offset fit. The shift was traced to the draw itself: the
-       comparator's trip point at code 32, bisected inside the converter's own netlist and draw, was -2.06,
-       -4.38 and -2.94 mV for seeds 1 to 3, and the search ended on the highest code whose trip point lies below
+       trim code and the offset term of a gain and offset fit. The shift was traced to the draw itself on the
+       schematic comparator: its trip point at code 32, bisected inside the converter's own netlist and draw,
+       was -2.06, -4.38 and -2.94 mV for seeds 1 to 3, and the search ended on the highest code whose trip point lies below
        zero in each. Over 90 seeds the converter's comparator gave a mean trip point of -0.05 mV and a sigma of
        3.6 mV at code 32, so three high samples in a row come about once in 30. A controller slip that leaves the
-       trim code at 32 is planted and fails the offset row
-     - converter (conversion_mismatch, conversion_offset over two samples at tt), fault trim_stuck_mid
+       trim code at 32 is planted and fails the offset row at sample 3 (1.63 LSB), whose search finds code 27
+       when the controller is sound
+     - converter (conversion_mismatch, conversion_offset over three samples at tt), fault trim_stuck_mid
    * - R12
      - The comparator's output was the SR latch itself, and a 20 fF route moved the decision at 0.25 mV past
        2.5 ns at ss_cold

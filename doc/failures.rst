@@ -199,3 +199,27 @@ multiplexer, at the edge that ends their bit's cycle, which gives 1.09 ns from c
 The DAC's MIM capacitors were netlisted with ``m`` alone, and the kit scales a MIM capacitor's mismatch by
 ``mult``, so a capacitor of 128 units took the relative mismatch of a single unit. The instances now carry
 ``mult`` equal to their unit count as well.
+
+26. Common-mode residual on the drawn comparator
+================================================
+
+On the extraction two of the 16 samples at tt missed the 1.5 mV row on the offset after a trim at one end of
+the common-mode range measured at the other (1.69 mV at sample 14 and 1.65 mV at sample 12, calibration
+bench). The samples at ss_cold and ff_hot, which the row does not judge, reached 2.94 mV and 1.98 mV. Two
+effects add up. A sign search ends up to one local step below zero (0.75 mV to 0.93 mV at tt), and the
+preamplifier pair's own mismatch, which dominates the offset (sigma 4.2 mV before trim), is fixed at the input
+while the trim step grows by 23 % from 0.8 V to 1.0 V at tt and 31 % at ss_cold, because the triode tail
+passes more current at a higher common mode and moves the pair towards moderate inversion. Three changes
+were tried on the extracted netlist with scaled widths, each against the four worst samples at tt:
+
+* input pair 1.5 times wider, trim units 1.3 times and cross-coupled devices 1.33 times wider: decision at
+  0.25 mV 2.29 ns, step at ss_cold and 0.8 V 0.52 mV, residual still 1.67 mV;
+* the same with the preamplifier tail at 0.75 times: residual 1.18 mV, but the decision took 2.47 ns before
+  any added wiring, against the 2.5 ns row;
+* input pair twice as wide with trim units 1.4 times wider: residual 1.03 mV and decision 2.29 ns, but the
+  range fell to about 15.3 mV at ss_cold, and the pair's gate load would take alpha at ff_hot below 0.937,
+  where the converter's gain error of 6.57 % already implies 0.938.
+
+None meets every row, so the drawn design was kept and the row stays pending with its best figure (1.69 mV).
+A tail current that does not follow the common mode, or a trim that ends half a step from its last code, is
+the candidate fix.
