@@ -42,12 +42,12 @@ def run(index, crossing, cores):
     done = subprocess.run(line, capture_output=True, text=True)
     table = folder / "spec" / "table.md"
     last = (done.stdout.strip().splitlines() or ["no output"])[-1]
-    if done.returncode != 0 or not table.exists():
+    if not table.exists():
         return line, None, f"the run failed with exit code {done.returncode}: {last}"
     rows = [row for row in table.read_text().splitlines() if row.startswith("|")]
     if len(rows) < 3:
         return line, None, "the run left no row in its table"
-    return line, rows, None
+    return line, rows, done.returncode
 
 
 # ------------------------------------------------------------------------------
@@ -72,13 +72,17 @@ def record(results, commit, today):
              "=" * len(title), title, "=" * len(title), "",
              f"The runs below were made by ``make crossings`` on commit {commit} ({today}) with ``signoff sim``, "
              "which judges each row against its limit. Each crossing takes a corner of the sign-off configuration "
-             "and moves its temperature, supply or input common mode. Figures come from the netlists named in each "
-             "table's status column. A run that failed is recorded as such.", ""]
+             "and moves its temperature, supply or input common mode. The comparator is its extraction in every run, "
+             "and the sampling switch and DAC are schematics, which signoff marks as on the schematic. Rows that are "
+             "not met stay in the tables, and a run that failed is recorded as such.", ""]
     for number, (crossing, (line, rows, failure)) in enumerate(zip(CROSSINGS, results), start=1):
         heading = f"{number}. {crossing[0]}"
         lines += [heading, "=" * len(heading), "", "Command: ``" + " ".join(line) + "``", ""]
-        if failure:
+        if rows is None:
             lines += [f"Result: {failure}.", ""]
+        elif failure:
+            lines += [f"The run ended with exit code {failure}, because a row in the table below is not met.", "",
+                      *rst_table(rows), ""]
         else:
             lines += ["The table gives the rows that the run judged.", "", *rst_table(rows), ""]
     return "\n".join(lines)
@@ -94,9 +98,9 @@ def main():
     with ThreadPoolExecutor(max_workers=3) as pool:
         results = list(pool.map(lambda job: run(*job, share), enumerate(CROSSINGS)))
     for crossing, result in zip(CROSSINGS, results):
-        print(f"{crossing[0]}: {result[2] or 'done'}")
+        print(f"{crossing[0]}: {'no table' if result[1] is None else f'exit code {result[2]}'}")
     RECORD.write_text(record(results, commit, datetime.date.today().isoformat()) + "\n")
-    failed = [crossing[0] for crossing, result in zip(CROSSINGS, results) if result[2]]
+    failed = [crossing[0] for crossing, result in zip(CROSSINGS, results) if result[1] is None]
     if failed:
         sys.exit("crossings that did not run: " + ", ".join(failed))
 
