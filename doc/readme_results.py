@@ -12,7 +12,7 @@ from pathlib import Path
 
 BEGIN = "<!-- results begin -->"
 END   = "<!-- results end -->"
-KINDS = {"configured": "schematic", "schematic": "schematic", "extracted": "extracted layout"}
+KINDS = {"configured", "schematic"}
 
 
 def table_section(folder, commit):
@@ -21,13 +21,15 @@ def table_section(folder, commit):
     verdict = report.get("verdict")
     if not verdict or not table.startswith("| Row |"):
         raise ValueError(f"{folder} holds no finished sign-off run")
-    kinds = set()
-    for line in (folder / "spec" / "values.csv").read_text().splitlines()[1:]:
-        kinds.add(KINDS.get(line.rsplit(",", 1)[-1], "unknown"))
+    kinds = {line.rsplit(",", 1)[-1] for line in (folder / "spec" / "values.csv").read_text().splitlines()[1:]}
+    if not kinds <= KINDS:
+        raise ValueError(f"{folder} holds netlists of kind {', '.join(sorted(kinds - KINDS))}, which the text does not describe")
     return "\n".join([
         f"The table below was written by `doc/readme_results.py` from `signoff run signoff/satvo.toml` on commit "
-        f"{commit}, whose verdict was {verdict}. Transistor rows come from {' and '.join(sorted(kinds))} netlists "
-        "at the corners named in each row. Open rows are listed with their reasons in `signoff/pending`.",
+        f"{commit}, whose verdict was {verdict}, at the corners named in each row. Transistor rows come from the "
+        "comparator's extraction, and a status that reads on the schematic marks a bench that also holds a "
+        "schematic block (the sampling switch and the DAC, so also the whole converter, whose comparator is still "
+        "the extraction). Open rows are listed with their reasons in `signoff/pending`.",
         "",
         table,
     ])
