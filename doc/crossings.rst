@@ -6,7 +6,7 @@
 Satvo corner crossings
 ======================
 
-The runs below were made by ``make crossings`` on commit af8b635 (2026-12-25) with ``signoff sim``, which judges each row against its limit. Each crossing takes a corner of the sign-off configuration and moves its temperature, supply or input common mode. Figures come from the netlists named in each table's status column. A run that failed is recorded as such.
+The runs below were made by ``make crossings`` on commit 6de9159 (2026-12-25) with ``signoff sim``, which judges each row against its limit. Each crossing takes a corner of the sign-off configuration and moves its temperature, supply or input common mode. The comparator is its extraction in every run, and the sampling switch and DAC are schematics, which signoff marks as on the schematic. Rows that are not met stay in the tables, and a run that failed is recorded as such.
 
 1. ss, 85 C, 1.7 V
 ==================
@@ -249,12 +249,180 @@ The table gives the rows that the run judged.
 
 Command: ``signoff sim signoff/satvo.toml converter --corner tt -j 3 --out build/crossings/4 --at vcm=0.8``
 
-Result: the run failed with exit code 1: Not a sign-off. Schematic of bootstrap, cdac; runs in build/crossings/4/spec.
+The run ended with exit code 1, because a row in the table below is not met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Least
+     - Greatest
+     - Status
+   * - worst error of eight DC inputs after calibration, gain error divided out, typical corner
+     - at most 2
+     - 0.74186
+     - LSB
+     - tt vcm=0.8
+     - 0.74186
+     - 0.74186
+     - met on the schematic
+   * - worst error of eight DC inputs after calibration, gain error divided out
+     - at most 2
+     - 0.74186
+     - LSB
+     - tt vcm=0.8
+     - 0.74186
+     - 0.74186
+     - met on the schematic
+   * - gain error of the eight DC inputs (reported)
+     - no limit
+     - 5.082
+     - %
+     - tt vcm=0.8
+     - 5.082
+     - 5.082
+     - measured on the schematic (stretch)
+   * - analog supply current at 10 MS/s, reference and logic excluded
+     - at most 150
+     - 89.171
+     - uA
+     - tt vcm=0.8
+     - 89.171
+     - 89.171
+     - met on the schematic
+   * - reference charge per conversion (reported)
+     - no limit
+     - 1.4992
+     - pC
+     - tt vcm=0.8
+     - 1.4992
+     - 1.4992
+     - measured on the schematic (stretch)
+   * - largest difference between model and transistor codes of the eight DC inputs
+     - at most 1
+     -  
+     - LSB
+     -  
+     -  
+     -  
+     - not measured
+   * - worst error of eight DC inputs after calibration over mismatch samples, offset left in, gain error divided out
+     - at most 2
+     - 0.74186
+     - LSB
+     - tt vcm=0.8 sample 1
+     - 0.54643
+     - 0.74186
+     - met on the schematic
+   * - magnitude of the offset term of a gain and offset fit to the eight DC codes after calibration, over mismatch samples
+     - at most 1
+     - 0.375
+     - LSB
+     - tt vcm=0.8 sample 1
+     - 0.125
+     - 0.375
+     - met on the schematic
+   * - trim code found by the controller in the converter against the calibration bench's sign search on the comparator alone, both without mismatch
+     - at most 1
+     - 0
+     -  
+     - tt vcm=0.8
+     - 0
+     - 0
+     - met on the schematic
 
 6. tt, common mode 1.0 V
 ========================
 
 Command: ``signoff sim signoff/satvo.toml converter --corner tt -j 3 --out build/crossings/5 --at vcm=1.0``
 
-Result: the run failed with exit code 1: Not a sign-off. Schematic of bootstrap, cdac; runs in build/crossings/5/spec.
+The run ended with exit code 1, because a row in the table below is not met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Least
+     - Greatest
+     - Status
+   * - worst error of eight DC inputs after calibration, gain error divided out, typical corner
+     - at most 2
+     - 1.1196
+     - LSB
+     - tt vcm=1.0
+     - 1.1196
+     - 1.1196
+     - met on the schematic
+   * - worst error of eight DC inputs after calibration, gain error divided out
+     - at most 2
+     - 1.1196
+     - LSB
+     - tt vcm=1.0
+     - 1.1196
+     - 1.1196
+     - met on the schematic
+   * - gain error of the eight DC inputs (reported)
+     - no limit
+     - 5.3415
+     - %
+     - tt vcm=1.0
+     - 5.3415
+     - 5.3415
+     - measured on the schematic (stretch)
+   * - analog supply current at 10 MS/s, reference and logic excluded
+     - at most 150
+     - 95.844
+     - uA
+     - tt vcm=1.0
+     - 95.844
+     - 95.844
+     - met on the schematic
+   * - reference charge per conversion (reported)
+     - no limit
+     - 1.4984
+     - pC
+     - tt vcm=1.0
+     - 1.4984
+     - 1.4984
+     - measured on the schematic (stretch)
+   * - largest difference between model and transistor codes of the eight DC inputs
+     - at most 1
+     -  
+     - LSB
+     -  
+     -  
+     -  
+     - not measured
+   * - worst error of eight DC inputs after calibration over mismatch samples, offset left in, gain error divided out
+     - at most 2
+     - 1.1196
+     - LSB
+     - tt vcm=1.0 sample 3
+     - 0.76268
+     - 1.1196
+     - met on the schematic
+   * - magnitude of the offset term of a gain and offset fit to the eight DC codes after calibration, over mismatch samples
+     - at most 1
+     - 0.375
+     - LSB
+     - tt vcm=1.0 sample 3
+     - 0.125
+     - 0.375
+     - met on the schematic
+   * - trim code found by the controller in the converter against the calibration bench's sign search on the comparator alone, both without mismatch
+     - at most 1
+     - 0
+     -  
+     - tt vcm=1.0
+     - 0
+     - 0
+     - met on the schematic
 
