@@ -17,23 +17,23 @@ calibration of a 6-bit capacitive trim DAC on the latch nodes.
 ## Results
 
 <!-- results begin -->
-The table below was written by `doc/readme_results.py` from `signoff run signoff/satvo.toml` on commit c2ed401, whose verdict was OPEN. Transistor rows come from schematic netlists at the corners named in each row. Open rows are listed with their reasons in `signoff/pending`.
+The table below was written by `doc/readme_results.py` from `signoff run signoff/satvo.toml` on commit d71156f, whose verdict was OPEN, at the corners named in each row. Transistor rows come from the comparator's extraction, and a status that reads on the schematic marks a bench that also holds a schematic block (the sampling switch and the DAC, so also the whole converter, whose comparator is still the extraction). Open rows are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| comparator decision time at 1 mV overdrive about its trip point, extracted once drawn | at most 3 | 2.1134 | ns | ss_cold vcm=0.8 | 1.0046 | 2.1134 | met on the schematic |
-| input-referred comparator noise, an estimate from .noise of the preamplifier at its integration operating point | at most 0.8 | 0.22604 | mV rms | ff_hot | 0.1282 | 0.22604 | met on the schematic |
-| input-referred comparator noise, stretch goal | at most 0.5 | 0.22604 | mV rms | ff_hot | 0.1282 | 0.22604 | met on the schematic (stretch) |
-| largest input-referred step of the trim DAC | at most 1.2 | 0.97687 | mV | ff_hot vcm=1.0 | 0.55048 | 0.97687 | met on the schematic |
-| smaller of the two input-referred trim ranges about the mid code | at least 15 | 17.083 | mV | ss_cold vcm=0.8 | 17.083 | 30.312 | met on the schematic |
-| magnitude of comparator offset after calibration, transistors, over the mismatch run | at most 1.5 | 0.77637 | mV | ff_hot sample 5 | 0.014648 | 0.77637 | met on the schematic |
-| sigma of comparator offset before trim (reported) | no limit | 2.5341 | mV | tt, sigma of 16 samples | 2.5075 | 2.6579 | measured on the schematic (stretch) |
+| comparator decision time at 1 mV overdrive about its trip point, extracted once drawn | at most 3 | 2.1021 | ns | ss_cold vcm=0.8 | 1.0443 | 2.1021 | met |
+| input-referred comparator noise, an estimate from .noise of the preamplifier at its integration operating point | at most 0.8 | 0.20932 | mV rms | ss_cold | 0.16316 | 0.20932 | met |
+| input-referred comparator noise, stretch goal | at most 0.5 | 0.20932 | mV rms | ss_cold | 0.16316 | 0.20932 | met (stretch) |
+| largest input-referred step of the trim DAC | at most 1.2 | 1.0586 | mV | ff_hot vcm=1.0 | 0.51953 | 1.0586 | met |
+| smaller of the two input-referred trim ranges about the mid code | at least 15 | 16.139 | mV | ss_cold vcm=0.8 | 16.139 | 32.721 | met |
+| magnitude of comparator offset after calibration, transistors, over the mismatch run | at most 1.5 | 0.96191 | mV | ff_hot sample 10 | 0.03418 | 0.96191 | met |
+| sigma of comparator offset before trim (reported) | no limit | 4.17 | mV | tt, sigma of 16 samples | 4.1358 | 4.3294 | measured (stretch) |
 | calibration time from reset release | at most 1000 | 721.88 | ns | tt | 721.88 | 721.88 | met |
-| worst error of eight DC inputs after calibration, gain error divided out, typical corner | at most 2 | 0.66566 | LSB | tt | 0.66566 | 0.66566 | met on the schematic |
-| worst error of eight DC inputs after calibration, gain error divided out | at most 2 | 0.73241 | LSB | ss_cold | 0.54994 | 0.73241 | met on the schematic |
-| gain error of the eight DC inputs (reported) | no limit | 4.3946 | % | tt | 3.4099 | 5.7878 | measured on the schematic (stretch) |
-| analog supply current at 10 MS/s, reference and logic excluded | at most 150 | 63.266 | uA | tt | 63.266 | 63.266 | met on the schematic |
-| reference charge per conversion (reported) | no limit | 1.4982 | pC | tt | 1.1663 | 1.901 | measured on the schematic (stretch) |
+| worst error of eight DC inputs after calibration, gain error divided out, typical corner | at most 2 | 1.1204 | LSB | tt | 1.1204 | 1.1204 | met on the schematic |
+| worst error of eight DC inputs after calibration, gain error divided out | at most 2 | 1.1204 | LSB | tt | 0.54632 | 1.1204 | met on the schematic |
+| gain error of the eight DC inputs (reported) | no limit | 5.2302 | % | tt | 3.6975 | 6.5682 | measured on the schematic (stretch) |
+| analog supply current at 10 MS/s, reference and logic excluded | at most 150 | 92.787 | uA | tt | 92.787 | 92.787 | met on the schematic |
+| reference charge per conversion (reported) | no limit | 1.4986 | pC | tt | 1.1668 | 1.9014 | measured on the schematic (stretch) |
 | SNDR near Nyquist on the model, parameters from block simulations at the same corner | at least 56 |  | dB |  |  |  | not measured |
 | SNDR near Nyquist on the model, stretch goal | at least 58 |  | dB |  |  |  | not measured (stretch) |
 | largest difference between model and transistor codes of the eight DC inputs | at most 1 |  | LSB |  |  |  | not measured |
@@ -42,13 +42,16 @@ The table below was written by `doc/readme_results.py` from `signoff run signoff
 | worst setup slack of the routed controller, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the routed controller, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | detailed-route violations of the controller | at most 0 |  |  |  |  |  | not measured |
-| comparator decision time at 0.25 mV overdrive about its trip point | at most 2.5 | 2.3036 | ns | ss_cold vcm=0.8 | 1.8072 | 2.3036 | met on the schematic |
-| largest trim step next to the code that the sign search finds, over the mismatch run | at most 1.25 | 0.8877 | mV | tt sample 2 | 0.78809 | 0.8877 | met on the schematic |
-| offset after a trim at 0.8 V common mode measured at 1.0 V, and the reverse, larger of the two | at most 1.5 | 0.85449 | mV | tt sample 9 | 0.1416 | 0.85449 | met on the schematic |
+| comparator decision time at 0.25 mV overdrive about its trip point | at most 2.5 | 2.3299 | ns | ss_cold vcm=0.8 | 2.0567 | 2.3299 | met |
+| least signed step of the trim DAC over every code | at least 0 | 0.50391 | mV | ss_cold vcm=0.8 | 0.50391 | 1.0195 | met |
+| largest trim step next to the code that the sign search finds, over the mismatch run | at most 1.25 | 0.92871 | mV | tt sample 4 | 0.81738 | 0.92871 | met |
+| offset after a trim at 0.8 V common mode measured at 1.0 V, and the reverse, larger of the two | at most 1.5 | 1.6943 | mV | tt sample 14 | 0.26855 | 1.6943 | missed |
 | largest voltage across any terminal pair, bulk included, of a 1.8 V device in the sampling switch | at most 1.98 | 1.9558 | V | ff_hot vcm=1.0 | 1.7696 | 1.9558 | met on the schematic |
 | on-resistance of the sampling switch, larger of VIN = 0.2 V and 1.6 V | at most 150 | 114.55 | ohm | ss_cold | 97.133 | 114.55 | met on the schematic |
 | MSB step over its ideal, the array's share of the top-plate capacitance | at least 0.937 | 0.94693 |  | ff_hot | 0.94693 | 0.96801 | met on the schematic |
 | equivalent time constant of the MSB step, from the UP[8] edge to 0.5 LSB | at most 0.3 | 0.16573 | ns | ss_cold | 0.096921 | 0.16573 | met on the schematic |
+| worst error of eight DC inputs after calibration over mismatch samples, offset left in, gain error divided out | at most 2 | 0.53054 | LSB | tt sample 1 | 0.53054 | 0.53054 | met on the schematic |
+| magnitude of the offset term of a gain and offset fit to the eight DC codes after calibration, over mismatch samples | at most 1 | 0.25 | LSB | tt sample 3 | 0 | 0.25 | met on the schematic |
 | trim code found by the controller in the converter against the calibration bench's sign search on the comparator alone, both without mismatch | at most 1 | 0 |  | tt | 0 | 0 | met on the schematic |
 <!-- results end -->
 
@@ -107,6 +110,10 @@ latch and SR latch are mirrored about the axis, and each side's 63 trim units li
 images of each other, with bits 2 to 5 spread over every row.
 
 ![Comparator layout](doc/comparator_layout.png)
+
+In the CI run of commit d71156f, `signoff run signoff/comparator.toml` ended SIGNOFF PASS: no DRC error in
+KLayout's deck or Magic's full rules, an LVS match, and a decision time at 1 mV of at most 2.10 ns on the
+extraction (ss_cold, 0.8 V), within 3 ns at every corner and common mode.
 
 ## Open work
 
