@@ -36,6 +36,7 @@ def command(base, settings, benches, folder, cores):
 
 
 def run(index, crossing, cores):
+    """Command line, the table's rows (None when the run left none), and the exit code or the reason."""
     name, base, settings, benches = crossing
     folder = Path("build/crossings") / str(index)
     line = command(base, settings, benches, folder, cores)
@@ -75,13 +76,13 @@ def record(results, commit, today):
              "and moves its temperature, supply or input common mode. The comparator is its extraction in every run, "
              "and the sampling switch and DAC are schematics, which signoff marks as on the schematic. Rows that are "
              "not met stay in the tables, and a run that failed is recorded as such.", ""]
-    for number, (crossing, (line, rows, failure)) in enumerate(zip(CROSSINGS, results), start=1):
+    for number, (crossing, (line, rows, outcome)) in enumerate(zip(CROSSINGS, results), start=1):
         heading = f"{number}. {crossing[0]}"
         lines += [heading, "=" * len(heading), "", "Command: ``" + " ".join(line) + "``", ""]
         if rows is None:
-            lines += [f"Result: {failure}.", ""]
-        elif failure:
-            lines += [f"The run ended with exit code {failure}, because a row in the table below is not met.", "",
+            lines += [f"Result: {outcome}.", ""]
+        elif outcome:
+            lines += [f"The run ended with exit code {outcome}, because a row in the table below is not met.", "",
                       *rst_table(rows), ""]
         else:
             lines += ["The table gives the rows that the run judged.", "", *rst_table(rows), ""]

@@ -174,8 +174,8 @@ CLOCK_SLEW = 0.10          # ns at the flip-flop clock pin
 DATA_SLEW  = 0.10          # ns of the comparator output at pin cmp
 
 # The analog corner of each bridge process and the Liberty corner that times it. The supply is at or below
-# the analog corner's. No ff library lies between 1.65 V and 1.95 V, and of those at or below 1.9 V the
-# 100 C ones are nearest to 85 C.
+# the analog corner's. Of the ff libraries at or below 1.9 V (1.56, 1.65 and 1.76 V at -40 C, 1.65 V at
+# 100 C), the 100 C one is nearest to 85 C.
 CORNERS    = {"ss": "ss_n40C_1v60", "tt": "tt_025C_1v80", "ff": "ff_100C_1v65"}
 
 # Paths from a register to a pin, from a Yosys synthesis of rtl/controller.sv to sky130_fd_sc_hd at tt with
@@ -198,12 +198,9 @@ CAPTURE    = ("mux2i_1", "Y", "A1", 0.002)
 
 def capture_time(entry, setups, slew, load):
     """Time from an edge at the multiplexer input to the clock edge that still takes it, for each input edge."""
-    if entry["sense"] == "positive_unate":
-        turned = {"rise": "rise", "fall": "fall"}
-    elif entry["sense"] == "negative_unate":
-        turned = {"rise": "fall", "fall": "rise"}
-    else:
+    if entry["sense"] not in ("positive_unate", "negative_unate"):
         raise ValueError("the capture arc must be unate")
+    turned = {SENSES[entry["sense"]][output][0]: output for output in ("rise", "fall")}
     return {edge: lookup(entry[f"cell_{turned[edge]}"], slew, load) + setups[turned[edge]] for edge in ("rise", "fall")}
 
 

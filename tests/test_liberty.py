@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from satvo.liberty import CORNERS, arc, arcs, bridge_figures, chain_delay, lookup, setup
+from satvo.liberty import CORNERS, arc, arcs, bridge_figures, capture_time, chain_delay, lookup, setup
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -160,6 +160,34 @@ def test_chain_without_a_launching_edge_raises():
         chain_delay([(inverter, 0.001)], 0.02)
     with pytest.raises(ValueError):
         chain_delay([([], 0.001)], 0.02)
+
+
+# ------------------------------------------------------------------------------
+# Capture
+# ------------------------------------------------------------------------------
+
+SETUPS = {"rise": 0.01, "fall": 0.03}
+
+
+def test_capture_through_a_buffer_keeps_each_edge():
+    buffer = arc(LIBRARY, "toy__buf", "X", "A")
+    times = capture_time(buffer, SETUPS, 0.05, 0.002)
+    # rise: 0.1 + 0.05 + 0.02 + 0.01; fall: 2 * (0.1 + 0.05 + 0.02) + 0.03
+    assert times["rise"] == pytest.approx(0.18)
+    assert times["fall"] == pytest.approx(0.37)
+
+
+def test_capture_through_an_inverter_takes_the_opposite_edge():
+    inverter = arc(LIBRARY, "toy__inv", "Y", "A")
+    times = capture_time(inverter, SETUPS, 0.05, 0.002)
+    # a rising input falls at the register: 0.05 + 0.05 + 0.03; a falling one rises: 0.3 + 0.05 + 0.01
+    assert times["rise"] == pytest.approx(0.13)
+    assert times["fall"] == pytest.approx(0.36)
+
+
+def test_capture_through_a_non_unate_arc_raises():
+    with pytest.raises(ValueError):
+        capture_time(arc(LIBRARY, "toy__dff", "Q", "CLK"), SETUPS, 0.05, 0.002)
 
 
 # ------------------------------------------------------------------------------
