@@ -87,6 +87,8 @@ while c < 64
   end
   let trips[$&c] = (lo + hi) / 2
   let last = trips[$&c]
+  let trip_mv = last * 1e3
+  echo "trip at code $&c: $&trip_mv mV"
   let c = c + 1
 end
 if missed > 0
