@@ -2,7 +2,10 @@
 # parameters.py : converter figures that the model takes from block runs
 # ==============================================================================
 
-from dataclasses import dataclass
+import json
+import math
+from dataclasses import asdict, dataclass, fields
+from pathlib import Path
 
 UNITS = 512                    # capacitor units on each side, dummy included
 
@@ -24,6 +27,8 @@ class Parameters:
     regeneration:   float                # latch time constant, from the decision times at 1 mV and 0.25 mV
     window:         float = 3.125e-9 - 0.3e-9   # evaluation half cycle less the capture setup
     sample_time:    float = 5 * 6.25e-9  # tracking time of the sampling switches
+    common_mode:    float = 0.9          # input common mode on INP and INN
+    unit_mismatch:  float = 0.0041       # relative sigma of one capacitor unit, for mismatch draws
 
     def __post_init__(self):
         if len(self.weights) != 9:
@@ -34,3 +39,48 @@ class Parameters:
             raise ValueError("trim step, unit capacitance and regeneration must be positive, noise not negative")
         if not self.switch_ron:
             raise ValueError("the sampling switch has no resistance table")
+        numbers = [value for field in fields(self) if field.name not in ("weights", "switch_ron")
+                   for value in [getattr(self, field.name)]]
+        numbers += list(self.weights) + [value for point in self.switch_ron for value in point]
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in numbers):
+            raise ValueError("every figure must be a finite number")
+        if any(weight <= 0 for weight in self.weights):
+            raise ValueError("every capacitor weight must be positive")
+        if any(len(point) != 2 or point[1] <= 0 for point in self.switch_ron):
+            raise ValueError("the switch table holds (volts, ohms) pairs with positive resistance")
+        volts = [point[0] for point in self.switch_ron]
+        if volts != sorted(set(volts)):
+            raise ValueError("the switch table must rise in input voltage")
+        if self.vref <= 0 or self.temperature <= 0 or self.window <= 0 or self.sample_time <= 0:
+            raise ValueError("reference, temperature, window and sample time must be positive")
+
+
+# ------------------------------------------------------------------------------
+# JSON
+# ------------------------------------------------------------------------------
+
+def save(parameters, path):
+    Path(path).write_text(json.dumps(asdict(parameters), indent=2) + "\n")
+
+
+def _refuse_constant(name):
+    raise ValueError(f"{name} is not a figure")
+
+
+def load(path):
+    """Parameters from a JSON file that save wrote; unknown, missing or non-finite figures raise ValueError."""
+    try:
+        found = json.loads(Path(path).read_text(), parse_constant=_refuse_constant)
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{path}: {error}") from None
+    if not isinstance(found, dict):
+        raise ValueError(f"{path}: no object of figures")
+    names = {field.name for field in fields(Parameters)}
+    if unknown := sorted(set(found) - names):
+        raise ValueError(f"{path}: unknown figures {', '.join(unknown)}")
+    try:
+        found["weights"] = tuple(found["weights"])
+        found["switch_ron"] = tuple(tuple(point) for point in found["switch_ron"])
+        return Parameters(**found)
+    except (KeyError, TypeError) as error:
+        raise ValueError(f"{path}: {error}") from None
