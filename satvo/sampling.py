@@ -35,7 +35,7 @@ def track(parameters, signal, instants, start):
     """Top-plate voltage of one side at each sampling instant.
 
     signal(t) gives the pin voltage. Tracking runs over sample_time before each instant from the level in
-    start, and solves dv/dt = (vin - v) / (R(vin) C) one step at a time with the input at the step's middle.
+    start, and solves dv/dt = (vin - v) / (R(vin) C) exactly for an input that is linear over each step.
     """
     capacitance = side_capacitance(parameters)
     fastest = min(ohms for _, ohms in parameters.switch_ron) * capacitance
@@ -43,12 +43,15 @@ def track(parameters, signal, instants, start):
     step = parameters.sample_time / steps
     instants = np.asarray(instants, dtype=float)
     plate = np.array(start, dtype=float) * np.ones_like(instants)
+    pin = signal(instants - parameters.sample_time)
 
     for index in range(steps):
-        middle = instants - parameters.sample_time + (index + 0.5) * step
-        pin = signal(middle)
-        tau = switch_resistance(parameters, pin) * capacitance
-        plate += (pin - plate) * -np.expm1(-step / tau)
+        following = signal(instants - parameters.sample_time + (index + 1) * step)
+        tau = switch_resistance(parameters, (pin + following) / 2) * capacitance
+        ratio = step / tau
+        slope_lag = (following - pin) / ratio
+        plate = following - slope_lag + (plate - pin + slope_lag) * np.exp(-ratio)
+        pin = following
     return plate
 
 
@@ -71,7 +74,10 @@ def sample(parameters, differential, instants, rng=None):
 def sample_levels(parameters, levels, period, rng=None):
     """DC differential inputs, one conversion each, a sampling period apart."""
     levels = np.asarray(levels, dtype=float)
-    instants = period * np.arange(1, len(levels) + 1)
+    if parameters.sample_time >= period / 2:
+        raise ValueError("tracking must fit in half a sampling period")
+    # instants at mid-period, so that a tracking window never reaches the next level
+    instants = period * (np.arange(len(levels)) + 0.5)
 
     def differential(time):
         index = np.clip(np.floor(time / period).astype(int), 0, len(levels) - 1)
