@@ -7,9 +7,14 @@ import os
 import subprocess
 import sys
 import tempfile
+from dataclasses import replace
 from pathlib import Path
 
-from satvo import spice
+import numpy as np
+
+from satvo import dc, sar, spice
+from satvo.model import Converter, full_scale
+from satvo.parameters import Parameters
 
 ROOT       = Path(__file__).resolve().parent.parent
 RTL        = ROOT / "rtl" / "controller.sv"
@@ -17,6 +22,8 @@ BENCHES    = {"controller_tb": ROOT / "rtl" / "tb" / "controller_tb.sv",
               "controller_reset_tb": ROOT / "rtl" / "tb" / "controller_reset_tb.sv"}
 BITS       = 10
 TRIM_CODES = 64
+SEED       = 2027
+SLACK      = 64               # evaluations between the last strobe and the next reset
 
 
 class BenchError(RuntimeError):
@@ -69,14 +76,14 @@ def read_figures(text, names):
     return found
 
 
-def simulate(name, folder):
+def simulate(name, folder, arguments=()):
     """Compile one testbench with the RTL and run it; its output is returned."""
     image = Path(folder) / f"{name}.vvp"
     compile_run = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", name, str(RTL), str(BENCHES[name])],
                                  capture_output=True, text=True)
     if compile_run.returncode != 0:
         raise BenchError(f"iverilog failed on {name}: {compile_run.stderr.strip()}")
-    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=600)
+    run = subprocess.run(["vvp", "-n", str(image), *arguments], capture_output=True, text=True, timeout=600)
     output = run.stdout + run.stderr
     (Path(folder) / f"{name}.log").write_text(output)
     if run.returncode != 0:
@@ -84,8 +91,82 @@ def simulate(name, folder):
     return output
 
 
+# ------------------------------------------------------------------------------
+# Scenarios on the model
+# ------------------------------------------------------------------------------
+
+COMPARATOR = Parameters(vref=1.2, temperature=300.15, weights=(1, 2, 4, 8, 16, 32, 64, 128, 256),
+                        unit_cap=2.65e-15, alpha=0.94, switch_ron=((0.2, 60.0), (1.6, 120.0)), trip32=2.6e-3,
+                        trim_step=0.9e-3, noise=0.21e-3, decision_1mv=1.5e-9, regeneration=0.15e-9)
+
+# Late below 1 mV * exp(-(2.825 - 2.6) / 0.3), about 0.47 mV, so the SR latch path is taken often.
+SLOW = replace(COMPARATOR, decision_1mv=2.6e-9, regeneration=0.3e-9, noise=0.3e-3, trip32=-1.0e-3)
+
+
+def scenarios():
+    """(run length, comparator, inputs) of every reset and calibration that the testbench runs."""
+    rng = np.random.default_rng(SEED)
+
+    def spread(count):
+        return (full_scale(COMPARATOR) * rng.uniform(-1, 1, count)).tolist()
+
+    plans = [(1, COMPARATOR, dc.spread_inputs(COMPARATOR.vref) + [1.3, -1.3] + spread(12))]
+    for trip32 in (5.0e-3, -7.3e-3, 0.2e-3, -0.2e-3, 30e-3, -30e-3):
+        plans.append((1, replace(COMPARATOR, trip32=trip32, noise=0.0), spread(3)))
+    plans += [(1, SLOW, spread(16)), (1, replace(SLOW, noise=0.0), spread(16))]
+
+    for trip32 in (5.0e-3, -7.3e-3, 0.2e-3, -0.2e-3, 30e-3, -30e-3):
+        plans.append((16, replace(COMPARATOR, trip32=trip32, noise=0.0), spread(2)))
+    for trip32 in (-3.75e-3, -2.25e-3, -0.75e-3, 0.75e-3, 2.25e-3, 3.75e-3):
+        plans.append((16, replace(COMPARATOR, trip32=trip32, noise=1e-3), spread(2)))
+    plans.append((16, SLOW, spread(8)))
+    return plans
+
+
+def expected(parameters, runlen, inputs, seed):
+    """Noise sequence, DAC steps, trim code and codes of the model's own search and SAR."""
+    evaluations = sar.RESET_CYCLES + sar.SAMPLE_CYCLES + sar.SETTLE_CYCLES + 6 * (runlen + 1)
+    evaluations += sar.CYCLES * len(inputs) + SLACK
+    noise = (parameters.noise * np.random.default_rng(seed).standard_normal(evaluations)).tolist()
+    converter = Converter(parameters, seed, mismatch=True, noise=noise)
+    trim = converter.calibrate(runlen)
+    codes = converter.convert(inputs)
+    return {"noise": noise, "steps": converter.dac.steps, "trim": trim, "codes": codes,
+            "late": converter.comparator.late}
+
+
+def write_stimulus(path, plans):
+    """The stimulus file that controller_tb reads, with the model's results; returns the count of late decisions."""
+    lines = [f"scenarios {len(plans)}"]
+    late = 0
+    for index, (runlen, parameters, inputs) in enumerate(plans):
+        result = expected(parameters, runlen, inputs, SEED + index)
+        late += result["late"]
+        lines.append(f"scenario {int(runlen == 16)} {len(inputs)} {len(result['noise'])}")
+        lines.append("comparator " + " ".join(repr(value) for value in (
+            parameters.trip32, parameters.trim_step, parameters.decision_1mv, parameters.regeneration,
+            parameters.window)))
+        lines.append("steps " + " ".join(repr(step) for step in result["steps"]))
+        lines.append(f"trim {result['trim']}")
+        lines.append("conversions")
+        lines += [f"{volts!r} {code}" for volts, code in zip(inputs, result["codes"])]
+        lines.append("noise")
+        lines += [repr(value) for value in result["noise"]]
+    lines.append("end")
+    Path(path).write_text("\n".join(lines) + "\n")
+    return late
+
+
 def bench(folder):
-    checked = read_figures(simulate("controller_tb", folder), ["checks", "failures", "cal_time_ns"])
+    plans = scenarios()
+    stimulus = Path(folder) / "controller_stimulus.txt"
+    late = write_stimulus(stimulus, plans)
+    if late == 0:
+        raise BenchError("no scenario takes a late decision, so the SR latch path goes unchecked")
+    checked = read_figures(simulate("controller_tb", folder, [f"+stimulus={stimulus}"]),
+                           ["scenarios", "codes", "checks", "failures", "cal_time_ns"])
+    if checked["scenarios"] != len(plans) or checked["codes"] != sum(len(plan[2]) for plan in plans):
+        raise BenchError(f"the testbench ran {checked['scenarios']:g} of {len(plans)} scenarios")
     reset = read_figures(simulate("controller_reset_tb", folder), ["reset_checks", "reset_unknowns"])
     if checked["cal_time_ns"] <= 0:
         raise BenchError("no calibration with runs of sixteen was timed")

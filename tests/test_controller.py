@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_controller.py : cosimulated controller against an ideal converter
+# test_controller.py : controller testbenches, stimulus and cosimulation
 # ==============================================================================
 
 import os
@@ -8,7 +8,10 @@ from pathlib import Path
 
 import pytest
 
-from satvo.controller import BenchError, bridge_process, ideal_code, ideal_trim, read_figures
+from dataclasses import replace
+
+from satvo.controller import (COMPARATOR, SLOW, BenchError, bridge_process, expected, ideal_code, ideal_trim,
+                              read_figures, simulate, write_stimulus)
 from satvo.spice import read_values, run
 
 ROOT   = Path(__file__).resolve().parent.parent
@@ -66,6 +69,45 @@ def test_figures_are_read():
 def test_missing_garbled_or_uncounted_figures_raise(text):
     with pytest.raises(BenchError):
         read_figures(text, ["failures", "cal_time_ns"])
+
+
+# ------------------------------------------------------------------------------
+# Stimulus of the testbench around the model
+# ------------------------------------------------------------------------------
+
+def test_expectation_of_a_quiet_comparator():
+    quiet = replace(COMPARATOR, trip32=-7.3e-3, noise=0.0)
+    result = expected(quiet, 1, [0.3002 + 0.37 * 1.2 / 512], 5)
+    assert result["trim"] == ideal_trim(STEP / 2 - quiet.trip32, quiet.trim_step)
+    assert len(result["noise"]) == 14 + 6 * 2 + 16 + 64 and set(result["noise"]) == {0.0}
+
+
+def test_slow_comparator_takes_late_decisions():
+    assert expected(SLOW, 16, [0.1, -0.2, 0.3], 7)["late"] > 0
+
+
+def test_stimulus_layout(tmp_path):
+    write_stimulus(tmp_path / "stimulus.txt", [(1, COMPARATOR, [0.1, -0.5]), (16, SLOW, [0.2])])
+    lines = (tmp_path / "stimulus.txt").read_text().splitlines()
+    assert lines[0] == "scenarios 2" and lines[-1] == "end"
+    assert lines[1].startswith("scenario 0 2 ") and sum(line.startswith("scenario 1 1 ") for line in lines) == 1
+    assert lines[3].split()[0] == "steps" and len(lines[3].split()) == 10
+
+
+@pytest.mark.parametrize("damage", ["truncated", "keyword", "missing"])
+def test_garbled_stimulus_fails(tmp_path, damage):
+    stimulus = tmp_path / "stimulus.txt"
+    write_stimulus(stimulus, [(1, COMPARATOR, [0.1, -0.5])])
+    text = stimulus.read_text()
+    if damage == "truncated":
+        stimulus.write_text(text[:len(text) // 2])
+    elif damage == "keyword":
+        stimulus.write_text(text.replace("steps", "stops"))
+    else:
+        stimulus.unlink()
+    output = simulate("controller_tb", tmp_path, [f"+stimulus={stimulus}"])
+    with pytest.raises(BenchError):
+        read_figures(output, ["scenarios", "codes", "checks", "failures", "cal_time_ns"])
 
 
 # ------------------------------------------------------------------------------

@@ -17,7 +17,20 @@ module controller_reset_tb;
     logic [5:0] trim;
     logic [9:0] dout;
 
-    controller dut (.*);
+    controller dut (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .runlen16 (runlen16),
+        .cmp      (cmp),
+        .sample   (sample),
+        .short    (short),
+        .up       (up),
+        .dn       (dn),
+        .trim     (trim),
+        .dout     (dout),
+        .dvalid   (dvalid),
+        .cal_done (cal_done)
+    );
 
     always #(PERIOD / 2) clk = ~clk;
 

@@ -1,16 +1,15 @@
 // ==============================================================================
-// controller_tb.sv : self-checking testbench around a converter model
+// controller_tb.sv : self-checking testbench around the converter model
 // ==============================================================================
 
 `timescale 1ps/1ps
 
 module controller_tb;
 
-    localparam integer PERIOD   = 6250;
-    localparam integer DECIDE   = 2000;       // comparator output after the falling edge
-    localparam real    VREF     = 1.2;
-    localparam real    LSB      = VREF / 512.0;
-    localparam real    TRIM_LSB = 0.75e-3;
+    localparam integer PERIOD          = 6250;
+    localparam integer DECIDE          = 2000;     // comparator output after the falling edge
+    localparam integer MAX_NOISE       = 8192;
+    localparam integer MAX_CONVERSIONS = 256;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -21,41 +20,22 @@ module controller_tb;
     logic [5:0] trim;
     logic [9:0] dout;
 
-    controller dut (.*);
+    controller dut (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .runlen16 (runlen16),
+        .cmp      (cmp),
+        .sample   (sample),
+        .short    (short),
+        .up       (up),
+        .dn       (dn),
+        .trim     (trim),
+        .dout     (dout),
+        .dvalid   (dvalid),
+        .cal_done (cal_done)
+    );
 
     always #(PERIOD / 2) clk = ~clk;
-
-    // --------------------------------------------------------------------------
-    // Converter model
-    // --------------------------------------------------------------------------
-
-    real    vin = 0.0;
-    real    offset = 0.0;
-    real    noise_mv = 0.0;
-    integer seed = 7;
-
-    function automatic real dac_step();
-        real sum;
-        sum = 0.0;
-        for (int k = 0; k < 9; k++)
-            sum += (real'(up[k]) - real'(dn[k])) * (2.0 ** k) * LSB;
-        return sum;
-    endfunction
-
-    function automatic real trim_shift(input logic [5:0] code);
-        return (real'(code) - 31.5) * TRIM_LSB;
-    endfunction
-
-    // SHORT joins the top plates, so the comparator sees no input then.
-    always @(negedge clk) begin
-        real residue;
-        #(DECIDE);
-        residue = short ? 0.0 : vin - dac_step();
-        residue += offset - trim_shift(trim);
-        if (noise_mv > 0.0)
-            residue += noise_mv * 1e-3 * $dist_normal(seed, 0, 1000) / 1000.0;
-        cmp = residue > 0.0;
-    end
 
     // --------------------------------------------------------------------------
     // Checks
@@ -72,21 +52,113 @@ module controller_tb;
         end
     endtask
 
-    function automatic integer ideal_code(input real volts);
-        integer code;
-        code = $rtoi($floor(volts / LSB)) + 512;
-        if (code < 0) code = 0;
-        if (code > 1023) code = 1023;
-        return code;
+    // --------------------------------------------------------------------------
+    // Scenario from the stimulus file
+    // --------------------------------------------------------------------------
+
+    // Python writes each scenario with the model's own trim code and output
+    // codes for the same comparator, DAC steps and noise sequence.
+    real    trip32, trim_step, decision_1mv, regeneration, window;
+    real    steps[9];
+    real    noise[MAX_NOISE];
+    real    inputs[MAX_CONVERSIONS];
+    integer expected_codes[MAX_CONVERSIONS];
+    integer expected_trim;
+    integer noise_count, conversion_count, run_flag;
+    integer file;
+
+    task automatic expect_word(input string word);
+        string found;
+        integer got;
+        got = $fscanf(file, "%s", found);
+        if (got != 1 || found != word) begin
+            $display("FAIL: stimulus file has '%s' where '%s' belongs", found, word);
+            $display("failures = %0d", failures + 1);
+            $finish;
+        end
+    endtask
+
+    task automatic expect_read(input integer got, input integer wanted, input string what);
+        if (got != wanted) begin
+            $display("FAIL: stimulus file garbled in %s", what);
+            $display("failures = %0d", failures + 1);
+            $finish;
+        end
+    endtask
+
+    // Icarus 13 drops the writes of a $fscanf that is itself a task argument
+    // to automatic variables, so every figure read lands in a module variable.
+    task automatic read_scenario(output logic long_run);
+        expect_word("scenario");
+        expect_read($fscanf(file, "%d %d %d", run_flag, conversion_count, noise_count), 3, "scenario");
+        if (conversion_count > MAX_CONVERSIONS || noise_count > MAX_NOISE || run_flag < 0 || run_flag > 1)
+            expect_read(0, 1, "scenario sizes");
+        long_run = run_flag;
+        expect_word("comparator");
+        expect_read($fscanf(file, "%f %f %f %f %f", trip32, trim_step, decision_1mv, regeneration, window),
+                    5, "comparator");
+        expect_word("steps");
+        foreach (steps[k])
+            expect_read($fscanf(file, "%f", steps[k]), 1, "steps");
+        expect_word("trim");
+        expect_read($fscanf(file, "%d", expected_trim), 1, "trim");
+        expect_word("conversions");
+        for (int j = 0; j < conversion_count; j++)
+            expect_read($fscanf(file, "%f %d", inputs[j], expected_codes[j]), 2, "conversions");
+        expect_word("noise");
+        for (int j = 0; j < noise_count; j++)
+            expect_read($fscanf(file, "%f", noise[j]), 1, "noise");
+    endtask
+
+    // --------------------------------------------------------------------------
+    // Comparator and DAC
+    // --------------------------------------------------------------------------
+
+    bit     active = 0;
+    integer noise_index = 0;
+    integer input_index = -1;
+    bit     tracking = 0;
+
+    // summed from bit 0 up, in the same order as the model
+    function automatic real dac_output();
+        real total;
+        total = 0.0;
+        for (int k = 0; k < 9; k++)
+            total += (real'(up[k]) - real'(dn[k])) * steps[k];
+        return total;
     endfunction
 
-    function automatic integer ideal_trim(input real volts);
-        integer code;
-        code = 0;
-        for (int c = 0; c < 64; c++)
-            if (volts - trim_shift(c[5:0]) > 0.0) code = c;
-        return code;
+    function automatic real top_plates();
+        if (cal_done && input_index >= 0 && input_index < conversion_count)
+            return inputs[input_index];
+        return 0.0;
     endfunction
+
+    // One evaluation per cycle. SHORT joins the top plates, and a decision
+    // later than the window leaves the SR latch holding the previous one.
+    always @(negedge clk) begin
+        real volts, trip, overdrive, took;
+        #(DECIDE);
+        if (active) begin
+            if (sample && !tracking && cal_done)
+                input_index++;
+            tracking = sample;
+            volts = short ? 0.0 : top_plates() - dac_output();
+            trip  = trip32 + (real'(trim) - 32.0) * trim_step;
+            if (noise_index >= noise_count) begin
+                check(0, "noise sequence ran out");
+                overdrive = volts - trip;
+            end else begin
+                overdrive = volts - trip + noise[noise_index];
+                noise_index++;
+            end
+            if (overdrive != 0.0) begin
+                took = decision_1mv + regeneration * $ln(1.0e-3 / (overdrive > 0.0 ? overdrive : -overdrive));
+                if (took <= window)
+                    cmp = overdrive > 0.0;
+            end
+        end
+    end
 
     // --------------------------------------------------------------------------
     // Trim search monitor
@@ -182,7 +254,7 @@ module controller_tb;
 
     integer sample_run = 0;
     bit     sample_before = 0, short_before = 0, cal_done_before = 0;
-    integer phase = 0, conversions = 0;
+    integer phase = 0, strobes = 0;
 
     always @(posedge clk) begin
         #1;
@@ -201,14 +273,14 @@ module controller_tb;
             if (cal_done) begin
                 phase = cal_done_before ? (phase + 1) % 16 : 0;
                 if (phase == 0 && cal_done_before)
-                    conversions++;
+                    strobes++;
                 check(sample == (phase < 5), $sformatf("sample %b in cycle %0d", sample, phase));
-                check(dvalid == (phase == 0 && conversions > 0),
+                check(dvalid == (phase == 0 && strobes > 0),
                       $sformatf("dvalid %b in cycle %0d", dvalid, phase));
                 check(switched() == ((phase > 5 && phase < 15) ? phase - 5 : 0),
                       $sformatf("%0d DAC bits switched in cycle %0d (up %b dn %b)", switched(), phase, up, dn));
             end else begin
-                conversions = 0;
+                strobes = 0;
             end
         end else begin
             sample_run = 0;
@@ -222,100 +294,96 @@ module controller_tb;
     // Scenarios
     // --------------------------------------------------------------------------
 
-    real cal_time_ns = -1.0;
+    real    cal_time_ns = -1.0;
+    integer scenarios_run = 0;
+    integer codes_checked = 0;
 
-    task automatic reset_and_calibrate(input bit long_run, input real offset_mv, input real sigma_mv,
-                                       output real took_ns);
-        integer cycles;
+    task automatic run_scenario();
+        logic    long_run;
+        integer  cycles;
         realtime released;
+        logic [5:0] held;
+
+        // the comparator holds until the reset, so that a new file entry never
+        // meets an evaluation of the last scenario
+        active = 0;
+        read_scenario(long_run);
 
         // asynchronous entry, away from the clock edge
         @(posedge clk);
         #1000;
-        rst_n = 1'b0;
+        rst_n  = 1'b0;
+        cmp    = 1'b0;
         #1;
         check(!sample && !short && up == 9'd0 && dn == 9'd0 && !cal_done && !dvalid,
               "outputs not cleared by reset");
-        offset   = offset_mv * 1e-3;
-        noise_mv = sigma_mv;
         runlen16 = long_run;
-        vin      = 0.0;
         repeat (3) @(posedge clk);
         check(!sample && !short && up == 9'd0 && dn == 9'd0, "outputs moved during reset");
 
         @(negedge clk);
-        rst_n    = 1'b1;
-        released = $realtime;
-        cycles   = 0;
+        rst_n       = 1'b1;
+        active      = 1;
+        noise_index = 0;
+        input_index = -1;
+        tracking    = 0;
+        released    = $realtime;
+        cycles      = 0;
         while (!cal_done && cycles < 400) begin
             @(posedge clk);
             cycles++;
             #1;
         end
-        took_ns = ($realtime - released - 1) / 1000.0;
+        if (long_run && cal_time_ns < ($realtime - released - 1) / 1000.0)
+            cal_time_ns = ($realtime - released - 1) / 1000.0;
         check(cycles == 14 + 6 * (long_run ? 17 : 2),
               $sformatf("calibration took %0d edges with runlen16 %b", cycles, long_run));
         check(!short && sample, "conversion did not start with calibration done");
-        if (sigma_mv == 0.0)
-            check(trim == ideal_trim(offset), $sformatf("trim %0d for offset %.2f mV, expected %0d",
-                                                       trim, offset_mv, ideal_trim(offset)));
-    endtask
+        check(trim == expected_trim, $sformatf("trim %0d, the model's search ends at %0d", trim, expected_trim));
 
-    task automatic convert(input real volts);
-        integer expected, strobes;
-        logic [5:0] held;
-        // a conversion samples from cal_done or the previous strobe onwards
-        held     = trim;
-        vin      = volts;
-        expected = ideal_code(volts + offset - trim_shift(trim));
-        strobes  = 0;
-        repeat (16) begin
-            @(posedge clk);
-            #1;
-            if (dvalid) strobes++;
+        held = trim;
+        for (int j = 0; j < conversion_count; j++) begin
+            cycles = 0;
+            do begin
+                @(posedge clk);
+                cycles++;
+                #1;
+            end while (!dvalid && cycles < 17);
+            check(cycles == 16, $sformatf("conversion %0d strobed after %0d edges", j, cycles));
+            check(dout == expected_codes[j], $sformatf("code %0d for %.6f V, the model gives %0d",
+                                                            dout, inputs[j], expected_codes[j]));
+            codes_checked++;
         end
-        check(strobes == 1, $sformatf("%0d strobes in one conversion", strobes));
-        check(dout == expected[9:0], $sformatf("code %0d for %.4f V, expected %0d", dout, volts, expected));
         check(trim == held, "trim moved during conversion");
+        scenarios_run++;
     endtask
-
-    real inputs[8] = '{-1.05, -0.7512, -0.30, -0.0011, 0.0013, 0.2987, 0.75, 1.05};
-    real offsets_mv[6] = '{5.0, -7.3, 0.2, -0.2, 30.0, -30.0};
 
     initial begin
-        real took;
+        string  path;
+        integer count;
+
+        if (!$value$plusargs("stimulus=%s", path)) begin
+            $display("FAIL: no +stimulus file");
+            $display("failures = 1");
+            $finish;
+        end
+        file = $fopen(path, "r");
+        if (file == 0) begin
+            $display("FAIL: cannot open %s", path);
+            $display("failures = 1");
+            $finish;
+        end
+        expect_word("scenarios");
+        expect_read($fscanf(file, "%d", count), 1, "scenario count");
 
         #(PERIOD * 3);
-
-        // conversions and the sign search with runs of one
-        foreach (offsets_mv[i]) begin
-            reset_and_calibrate(0, offsets_mv[i], 0.0, took);
-            // the first conversion after calibration
-            @(posedge clk);
-            #1;
-            foreach (inputs[k])
-                convert(inputs[k] + 0.37 * LSB);
-        end
-
-        // out-of-range inputs clip
-        convert(1.3);
-        convert(-1.3);
-
-        // runs of sixteen, noise-free
-        foreach (offsets_mv[i]) begin
-            reset_and_calibrate(1, offsets_mv[i], 0.0, took);
-            if (cal_time_ns < took) cal_time_ns = took;
-            @(posedge clk);
-            #1;
-            convert(0.5);
-        end
-
-        // runs of sixteen against noise, judged by the trial monitor
-        for (int s = 0; s < 6; s++) begin
-            reset_and_calibrate(1, 1.5 * (s - 2.5), 1.0, took);
-        end
+        repeat (count)
+            run_scenario();
+        expect_word("end");
 
         check(checks > 500, "too few checks ran");
+        $display("scenarios = %0d", scenarios_run);
+        $display("codes = %0d", codes_checked);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $display("cal_time_ns = %.3f", cal_time_ns);
@@ -323,7 +391,7 @@ module controller_tb;
     end
 
     initial begin
-        #(PERIOD * 20000);
+        #(PERIOD * 200000);
         $display("FAIL: time-out");
         $display("failures = %0d", failures + 1);
         $finish;
