@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard design/*.sch)
 NETLISTS   := $(patsubst design/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 PYTHON     ?= python3
 
-.PHONY: all netlists layout layout-image rtl requirements convert crossings test clean
+.PHONY: all netlists layout layout-image rtl requirements convert crossings records test clean
 
 all: netlists layout rtl
 
@@ -85,6 +85,20 @@ CORES ?= 8
 
 crossings: all
 	$(PYTHON) doc/crossings.py -j $(CORES)
+
+# ------------------------------------------------------------------------------
+# Long model records, outside CI, recorded in doc/records.rst
+# ------------------------------------------------------------------------------
+
+# OFFSET_SIGMA is the calibration bench's offset_before_trim sigma on the extracted
+# comparator. Model run folders are named as RECORD_CORNERS="--run tt=FOLDER ...";
+# the default is the typical test case, because no model run folder holds
+# parameters.json yet.
+RECORD_CORNERS ?= --parameters tt=tests/cases/model_typical.json
+OFFSET_SIGMA   ?= 4.17e-3
+
+records: requirements
+	$(PYTHON) -m satvo.records $(RECORD_CORNERS) --offset-sigma $(OFFSET_SIGMA) --out $(BUILD)/records
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -45,3 +45,18 @@ def sndr_db(codes, signal_bin):
     if error <= 0:
         raise ValueError("the record holds no error, so SNDR is undefined")
     return 10 * math.log10(signal / error)
+
+
+def sfdr_db(codes, signal_bin):
+    """Tone over the largest other bin, DC excluded."""
+    power = power_spectrum(codes)
+    if not 0 < signal_bin < power.size:
+        raise ValueError(f"bin {signal_bin} lies outside the spectrum")
+    others = np.delete(power[1:], signal_bin - 1)
+    if others.max() <= 0:
+        raise ValueError("the record holds no spur, so SFDR is undefined")
+    return 10 * math.log10(power[signal_bin] / others.max())
+
+
+def enob(sndr):
+    return (sndr - 1.76) / 6.02

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from satvo.spectrum import coherent_bin, sndr_db
+from satvo.spectrum import coherent_bin, enob, sfdr_db, sndr_db
 
 POINTS = 4096
 
@@ -38,6 +38,18 @@ def test_white_noise(sigma):
 def test_harmonic_counts_as_error():
     record = tone(1.0, 101) + 0.001 * np.sin(2 * math.pi * 303 * np.arange(POINTS) / POINTS)
     assert sndr_db(record, 101) == pytest.approx(60, abs=0.01)
+
+
+@pytest.mark.parametrize("low, high", [(0.001, 0.003), (0.003, 0.001)])
+def test_sfdr_takes_the_larger_spur_in_either_order(low, high):
+    samples = np.arange(POINTS)
+    record = tone(1.0, 101) + low * np.sin(2 * math.pi * 303 * samples / POINTS)
+    record += high * np.sin(2 * math.pi * 505 * samples / POINTS)
+    assert sfdr_db(record, 101) == pytest.approx(-20 * math.log10(max(low, high)), abs=0.01)
+
+
+def test_enob():
+    assert enob(61.96) == pytest.approx(10.0)
 
 
 @pytest.mark.parametrize("codes, signal_bin", [
