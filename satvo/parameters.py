@@ -4,6 +4,7 @@
 
 import json
 import math
+import numbers
 from dataclasses import asdict, dataclass, fields
 from pathlib import Path
 
@@ -31,6 +32,11 @@ class Parameters:
     unit_mismatch:  float = 0.0041       # relative sigma of one capacitor unit, for mismatch draws
 
     def __post_init__(self):
+        figures = [getattr(self, field.name) for field in fields(self) if field.name not in ("weights", "switch_ron")]
+        figures += list(self.weights) + [value for point in self.switch_ron for value in point]
+        if not all(isinstance(value, numbers.Real) and not isinstance(value, bool) and math.isfinite(value)
+                   for value in figures):
+            raise ValueError("every figure must be a finite number")
         if len(self.weights) != 9:
             raise ValueError(f"the DAC has 9 switched capacitors, not {len(self.weights)}")
         if not 0 < self.alpha <= 1:
@@ -39,11 +45,6 @@ class Parameters:
             raise ValueError("trim step, unit capacitance and regeneration must be positive, noise not negative")
         if not self.switch_ron:
             raise ValueError("the sampling switch has no resistance table")
-        numbers = [value for field in fields(self) if field.name not in ("weights", "switch_ron")
-                   for value in [getattr(self, field.name)]]
-        numbers += list(self.weights) + [value for point in self.switch_ron for value in point]
-        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in numbers):
-            raise ValueError("every figure must be a finite number")
         if any(weight <= 0 for weight in self.weights):
             raise ValueError("every capacitor weight must be positive")
         if any(len(point) != 2 or point[1] <= 0 for point in self.switch_ron):
@@ -59,8 +60,15 @@ class Parameters:
 # JSON
 # ------------------------------------------------------------------------------
 
+def _plain(value):
+    if isinstance(value, (tuple, list)):
+        return [_plain(item) for item in value]
+    return float(value)
+
+
 def save(parameters, path):
-    Path(path).write_text(json.dumps(asdict(parameters), indent=2) + "\n")
+    figures = {name: _plain(value) for name, value in asdict(parameters).items()}
+    Path(path).write_text(json.dumps(figures, indent=2) + "\n")
 
 
 def _refuse_constant(name):

@@ -20,6 +20,14 @@ def test_round_trip(tmp_path):
     assert load(tmp_path / "parameters.json") == changed
 
 
+def test_numpy_figures_are_saved_as_numbers(tmp_path):
+    import numpy as np
+    typical = load(TYPICAL)
+    drawn = replace(typical, alpha=np.float32(0.93), weights=tuple(np.array(typical.weights) * 1.001))
+    save(drawn, tmp_path / "parameters.json")
+    assert load(tmp_path / "parameters.json").alpha == pytest.approx(0.93)
+
+
 def test_typical_case():
     typical = load(TYPICAL)
     assert typical.alpha == 0.94 and typical.weights[8] == 256 and typical.trim_step == 0.9e-3
@@ -34,6 +42,7 @@ def test_typical_case():
     {"switch_ron": [[1.6, 120.0], [0.2, 60.0]]},
     {"switch_ron": [[0.2, 60.0, 1.0]]},
     {"noise": "0.21e-3"},
+    {"noise": True},
     {"color": 3},
 ])
 def test_garbled_figures_raise(tmp_path, change):
