@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard design/*.sch)
 NETLISTS   := $(patsubst design/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 PYTHON     ?= python3
 
-.PHONY: all netlists layout layout-image rtl requirements convert crossings records test clean
+.PHONY: all netlists layout layout-image rtl requirements convert crossings records plots datasheet test clean
 
 all: netlists layout rtl
 
@@ -99,6 +99,20 @@ OFFSET_SIGMA   ?= 4.17e-3
 
 records: requirements
 	$(PYTHON) -m satvo.records $(RECORD_CORNERS) --offset-sigma $(OFFSET_SIGMA) --out $(BUILD)/records
+
+# ------------------------------------------------------------------------------
+# Datasheet curves and table from a named sign-off run and the model records
+# ------------------------------------------------------------------------------
+
+RUN      ?= $(BUILD)/signoff/satvo
+RUN_NAME ?= the sign-off run in $(RUN)
+
+plots: requirements
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r doc/requirements.txt
+	$(PYTHON) doc/plots.py --run $(RUN) --records $(BUILD)/records/tt
+
+datasheet:
+	$(PYTHON) doc/datasheet_table.py --run $(RUN) --name "$(RUN_NAME)"
 
 # ------------------------------------------------------------------------------
 # Tests
