@@ -6,22 +6,22 @@ import os
 import sys
 from pathlib import Path
 
-from satvo import controller, dc, spice
+from satvo import blocks, controller, dc, model, spice
 
-ROOT     = Path(__file__).resolve().parent.parent
-CELLS    = ["bootstrap", "cdac", "comparator"]
-PERIOD   = 6.25e-9
-CYCLES   = 16
-BITS     = 10
-TRIM     = 6
-RELEASE  = 2                   # clock cycles of reset before its release at a falling edge
-CAL      = 26                  # rising edges from release to cal_done with runs of one
-SETTLE   = 1                   # conversions dropped after calibration
-STEP     = 10e-12
-UP       = " ".join(f"up{bit}" for bit in reversed(range(9)))
-DN       = " ".join(f"dn{bit}" for bit in reversed(range(9)))
-TRIMS    = " ".join(f"trim{bit}" for bit in reversed(range(TRIM)))
-DOUT     = " ".join(f"dout{bit}" for bit in reversed(range(BITS)))
+ROOT       = Path(__file__).resolve().parent.parent
+PERIOD     = 6.25e-9
+CYCLES     = 16
+BITS       = 10
+TRIM       = 6
+RELEASE    = 2                   # clock cycles of reset before its release at a falling edge
+CAL        = 26                  # rising edges from release to cal_done with runs of one
+SETTLE     = 1                   # conversions dropped after calibration
+STEP       = 10e-12
+UP         = " ".join(f"up{bit}" for bit in reversed(range(9)))
+DN         = " ".join(f"dn{bit}" for bit in reversed(range(9)))
+TRIMS      = " ".join(f"trim{bit}" for bit in reversed(range(TRIM)))
+DOUT       = " ".join(f"dout{bit}" for bit in reversed(range(BITS)))
+MODEL_SEED = 1
 
 
 # ------------------------------------------------------------------------------
@@ -55,12 +55,6 @@ def stimulus(inputs, vcm):
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
-
-def levels_netlist():
-    """satvo_analog and the comparator, less the listed cells, whose definitions come from signoff."""
-    text = (ROOT / "build" / "xschem" / "satvo_analog.spice").read_text()
-    return spice.without_subcircuits(text, CELLS)
-
 
 def deck(header, netlist, inputs, process, vdd, vcm, vref):
     first, last = conversion_start(SETTLE), conversion_start(SETTLE + len(inputs))
@@ -160,7 +154,7 @@ def main():
     process = controller.bridge_process(os.environ["SIGNOFF_PROCESS"])
     inputs = dc.spread_inputs(vref)
 
-    (folder / "levels.spice").write_text(levels_netlist())
+    (folder / "levels.spice").write_text(blocks.levels_netlist())
     image = folder / "controller_cosim.vvp"
     image.unlink(missing_ok=True)
     image.symlink_to(ROOT / "build" / "rtl" / "controller_cosim.vvp")
@@ -168,16 +162,27 @@ def main():
     text = spice.run(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], inputs, process, vdd, vcm, vref), folder, "converter")
     codes, values = figures(text, inputs, vdd, vref)
 
-    # The comparator alone takes other mismatch draws than the one in the converter, so samples skip the reference.
+    # The comparator and the blocks alone take other mismatch draws than the ones in the converter, so samples
+    # skip the calibration reference and the model.
+    model_codes = []
     if not os.environ.get("SIGNOFF_SEED"):
         reference = spice.read_values(spice.run(calibration_deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, vcm, vref),
                                                 folder, "calibration"), ["trim_code"])["trim_code"]
         values["trim_code_reference"] = reference
         values["trim_code_error"] = abs(values["trim_code"] - reference)
 
+        temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+        parameters, _ = blocks.measure(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder / "blocks",
+                                       os.environ["SIGNOFF_PROCESS"], vdd, vref, vcm, temperature)
+        model_codes, model_trim = model.convert(parameters, inputs, MODEL_SEED, runlen=1)
+        values["model_error_lsb"] = dc.model_error(codes, list(model_codes))
+        values["model_trim_code"] = model_trim
+
     for index, (vin, code) in enumerate(zip(inputs, codes)):
         print(f"input{index + 1} = {vin:.6f}")
         print(f"code{index + 1} = {code}")
+    for index, code in enumerate(model_codes):
+        print(f"model_code{index + 1} = {code}")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
 

@@ -66,6 +66,13 @@ def dc_figures(inputs, codes, vref):
     return {"gain_error_pct": 100 * (gain - 1), "dc_error_lsb": abs(errors[worst]), "worst_input": worst, "errors": errors}
 
 
+def model_error(codes, model_codes):
+    """Largest code difference between the transistors and the model, input by input."""
+    if len(codes) != len(model_codes) or not codes:
+        raise ValueError(f"{len(codes)} transistor codes against {len(model_codes)} model codes")
+    return max(abs(code - model_code) for code, model_code in zip(codes, model_codes))
+
+
 def offset_fit(inputs, codes, vref):
     """Least-squares gain and offset of code against ideal position; the offset is signed, in LSB of code."""
     ideal, measured = centred(inputs, codes, vref)

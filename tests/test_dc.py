@@ -4,7 +4,7 @@
 
 import pytest
 
-from satvo.dc import code_from_bits, dc_figures, ideal_position, logic_level, lsb, offset_fit, spread_inputs
+from satvo.dc import code_from_bits, dc_figures, ideal_position, logic_level, lsb, model_error, offset_fit, spread_inputs
 
 VREF = 1.2
 
@@ -141,3 +141,22 @@ def test_logic_levels():
         logic_level(0.9, 1.8)
     with pytest.raises(ValueError):
         logic_level(float("nan"), 1.8)
+
+
+# ------------------------------------------------------------------------------
+# Model against transistors
+# ------------------------------------------------------------------------------
+
+def test_model_error_is_the_largest_difference_either_way():
+    transistors = [62, 190, 318, 446, 577, 705, 833, 961]
+    model = [62, 191, 318, 446, 577, 703, 833, 961]
+    assert model_error(transistors, model) == 2
+    assert model_error(model, transistors) == 2
+    assert model_error(transistors[::-1], model[::-1]) == 2
+
+
+def test_model_error_needs_a_code_for_every_input():
+    with pytest.raises(ValueError):
+        model_error([62, 190], [62])
+    with pytest.raises(ValueError):
+        model_error([], [])

@@ -1,0 +1,225 @@
+# ==============================================================================
+# test_blocks.py : figures that the block simulations hand to the model
+# ==============================================================================
+
+import math
+from pathlib import Path
+
+import pytest
+
+from satvo import blocks
+from satvo.spice import SimulationError
+
+CASES   = Path(__file__).parent / "cases"
+NETLIST = (CASES / "cdac_capacitors.spice").read_text()
+BINARY  = (1, 2, 4, 8, 16, 32, 64, 128, 256)
+VREF    = 1.2
+
+
+# ------------------------------------------------------------------------------
+# Capacitor weights
+# ------------------------------------------------------------------------------
+
+def test_weights_of_the_binary_array():
+    assert blocks.bit_weights(NETLIST) == BINARY
+
+
+def test_units_count_both_halves_and_skip_dummies():
+    units = blocks.capacitor_units(NETLIST)
+    assert units[("p", 8)] == 256 and units[("n", 8)] == 256
+    assert units[("p", 0)] == 1 and units[("n", 0)] == 1
+    assert sum(value for (side, _), value in units.items() if side == "p") == 511
+
+
+def test_one_short_half_lowers_its_bit_by_half_the_slip():
+    text = NETLIST.replace("XCPA7 TOPP bpa7 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=64 m=64 mult=64",
+                           "XCPA7 TOPP bpa7 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=56 m=56 mult=56")
+    weights = blocks.bit_weights(text)
+    assert weights[7] == 124
+    assert weights[:7] + weights[8:] == BINARY[:7] + BINARY[8:]
+
+
+def test_continuation_lines_are_joined():
+    text = NETLIST.replace("XCNB3 TOPN bnb3 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=4 m=4 mult=4",
+                           "XCNB3 TOPN bnb3 sky130_fd_pr__cap_mim_m3_1\n+ W=1 L=1 MF=4 m=4 mult=4")
+    assert blocks.bit_weights(text) == BINARY
+
+
+@pytest.mark.parametrize("old, new", [
+    ("MF=32 m=32 mult=32", "MF=32 m=32 mult=16"),
+    ("XCPA1 TOPP bpa1 sky130_fd_pr__cap_mim_m3_1 W=1 L=1", "XCPA1 TOPP bpa1 sky130_fd_pr__cap_mim_m3_1 W=2 L=1"),
+    ("XCPA1 TOPP bpa1 sky130_fd_pr__cap_mim_m3_1 W=1 L=1", "XCPA1 TOPP bpa1 sky130_fd_pr__cap_mim_m3_1 L=1"),
+    ("XCNL TOPN bnl", "XCNL TOPN bpl"),
+    ("XCNB2 TOPN bnb2", "XCNB2 TOPN node7"),
+    ("m=2 mult=2", "m=two mult=two"),
+])
+def test_garbled_capacitor_lines_raise(old, new):
+    assert old in NETLIST
+    with pytest.raises(ValueError):
+        blocks.bit_weights(NETLIST.replace(old, new))
+
+
+def test_missing_bit_raises():
+    text = "\n".join(line for line in NETLIST.splitlines() if " bpa4 " not in line and " bpb4 " not in line)
+    with pytest.raises(ValueError, match="p4"):
+        blocks.bit_weights(text)
+
+
+def test_netlist_without_the_dac_raises():
+    with pytest.raises(ValueError):
+        blocks.bit_weights(NETLIST.replace(".subckt cdac", ".subckt cdac2"))
+    with pytest.raises(ValueError):
+        blocks.bit_weights(NETLIST.replace(".ends", ""))
+
+
+# ------------------------------------------------------------------------------
+# Alpha and the unit capacitor
+# ------------------------------------------------------------------------------
+
+def residues(share, scale=0.99, offset=1e-3):
+    """Top-plate reads before and after the switch, +vin then -vin, each pair scaled alike by the read."""
+    pairs = []
+    for bits in blocks.ALPHA_STEPS:
+        vin = VREF * sum(BINARY[bit] for bit in bits) / 512
+        pairs.append((scale * vin + offset, scale * (vin - share * vin) + offset,
+                      -scale * vin + offset, scale * (share * vin - vin) + offset))
+    return pairs
+
+
+def inputs():
+    return [VREF * sum(BINARY[bit] for bit in bits) / 512 for bits in blocks.ALPHA_STEPS]
+
+
+def test_alpha_known_answer_whatever_the_read_scale_and_offset():
+    assert blocks.alpha(residues(0.95), BINARY, VREF, inputs()) == pytest.approx([0.95, 0.95], abs=1e-12)
+    assert blocks.alpha(residues(0.95, scale=0.5), BINARY, VREF, inputs()) == pytest.approx([0.95, 0.95], abs=1e-12)
+
+
+def test_alpha_of_a_weight_read_at_half_is_refused():
+    with pytest.raises(SimulationError):
+        blocks.alpha(residues(0.95), BINARY[:8] + (128,), VREF, inputs())
+
+
+def test_alpha_with_reads_swapped_fails():
+    swapped = [(after_p, before_p, after_n, before_n) for before_p, after_p, before_n, after_n in residues(0.95)]
+    with pytest.raises(SimulationError):
+        blocks.alpha(swapped, BINARY, VREF, inputs())
+    crossed = [(before_n, after_n, before_p, after_p) for before_p, after_p, before_n, after_n in residues(0.95)]
+    with pytest.raises(SimulationError):
+        blocks.alpha(crossed, BINARY, VREF, inputs())
+
+
+def printed_alpha(share, unit_charge=-1.3542e-12, drop=None):
+    lines = []
+    for pair, (before_p, after_p, before_n, after_n) in enumerate(residues(share)):
+        lines += [f"before_{pair}_0          =  {before_p:.6e}", f"after_{pair}_0           =  {after_p:.6e}",
+                  f"before_{pair}_1          =  {before_n:.6e}", f"after_{pair}_1           =  {after_n:.6e}"]
+    lines.append(f"unit_charge         =  {unit_charge:.5e} from=  0.00000e+00 to=  1.00000e-08")
+    return "\n".join(line for line in lines if not drop or not line.startswith(drop + " "))
+
+
+def test_alpha_and_unit_read_from_printed_values():
+    shares, unit = blocks.read_alpha(printed_alpha(0.962), BINARY, VREF, inputs())
+    assert shares == pytest.approx([0.962, 0.962], abs=1e-6)
+    assert unit == pytest.approx(2.645e-15, rel=1e-3)
+
+
+@pytest.mark.parametrize("text", [printed_alpha(0.962, drop="after_1_0"), printed_alpha(0.962, unit_charge=1.3542e-12),
+                                  printed_alpha(0.962).replace("-", "x", 1), ""])
+def test_missing_or_garbled_alpha_run_raises(text):
+    with pytest.raises(SimulationError):
+        blocks.read_alpha(text, BINARY, VREF, inputs())
+
+
+# ------------------------------------------------------------------------------
+# Switch, trim, noise and decision time
+# ------------------------------------------------------------------------------
+
+def printed_drops(ohms):
+    lines = []
+    for index, value in enumerate(ohms):
+        lines += [f"drop{index}_0 = 1.0e-4", f"drop{index}_1 = {1.0e-4 + value * blocks.RON_CURRENT:.6e}"]
+    return "\n".join(lines)
+
+
+def test_switch_resistance_at_each_level():
+    table = blocks.read_switch(printed_drops([70, 77, 84, 93, 102]))
+    assert [volts for volts, _ in table] == list(blocks.RON_LEVELS)
+    assert [ohms for _, ohms in table] == pytest.approx([70, 77, 84, 93, 102])
+
+
+def test_switch_run_with_a_level_missing_or_open_raises():
+    with pytest.raises(SimulationError):
+        blocks.read_switch(printed_drops([70, 77, 84, 93]))
+    with pytest.raises(SimulationError):
+        blocks.read_switch(printed_drops([70, 77, 84, 93, -5]))
+
+
+def test_trip_point_and_step():
+    trip32, step = blocks.read_trim("trip_31 = -0.0015\ntrip_32 = -0.0007\ntrip_33 = 0.0001\n")
+    assert trip32 == pytest.approx(-0.7e-3)
+    assert step == pytest.approx(0.8e-3)
+
+
+def test_trip_points_falling_with_the_code_raise():
+    with pytest.raises(SimulationError):
+        blocks.read_trim("trip_31 = 0.0001\ntrip_32 = -0.0007\ntrip_33 = -0.0015\n")
+    with pytest.raises(SimulationError):
+        blocks.read_trim("trip_31 = -0.0015\ntrip_32 = -0.0007\n")
+
+
+def test_noise_in_volts_and_garbled_noise():
+    assert blocks.read_noise("noise_mv = 0.163156\n") == pytest.approx(0.163156e-3)
+    with pytest.raises(SimulationError):
+        blocks.read_noise("noise_mv = nan\n")
+
+
+def printed_delays(times):
+    names = [f"delay_{name}_{sign}_{side}" for name in ("1mv", "250uv") for sign in ("high", "low") for side in ("p", "n")]
+    return "\n".join(f"{name} = {time:.6e} targ= 8.6e-09 trig= 7.3e-09" for name, time in zip(names, times))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_decision_time_is_the_slowest_edge_in_either_order(order):
+    slow = [1.26e-9, 1.37e-9, 1.38e-9, 1.26e-9][::order]
+    quarter = [1.31e-9, 1.43e-9, 1.44e-9, 1.33e-9][::order]
+    assert blocks.read_delay(printed_delays(slow + quarter)) == pytest.approx((1.38e-9, 1.44e-9))
+
+
+def test_decision_time_outside_the_half_cycle_raises():
+    with pytest.raises(SimulationError):
+        blocks.read_delay(printed_delays([1.26e-9, 1.37e-9, 3.2e-9, 1.26e-9] + [1.4e-9] * 4))
+
+
+def test_regeneration_from_two_decision_times():
+    assert blocks.regeneration(1.375e-9, 1.375e-9 + math.log(4) * 45e-12) == pytest.approx(45e-12)
+
+
+def test_regeneration_with_the_times_swapped_raises():
+    with pytest.raises(ValueError):
+        blocks.regeneration(1.4375e-9, 1.375e-9)
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def test_extracted_comparator_probes_are_flattened():
+    text = "meas tran t_on when v(xdut.x1.en)=0.9\nlet level = v(xdut.pp)\n.ic v(xdut.qp)=0\n"
+    renamed = blocks.probes(text, extracted=True)
+    assert "v(xdut.x1_en)" in renamed and "v(xdut.pp)" in renamed and "v(xdut.qp)" in renamed
+    assert blocks.probes(text, extracted=False) == text
+
+
+def test_extraction_is_told_from_a_schematic():
+    schematic = ".subckt comparator VDD VSS\nx1 VDD VSS a b preamp\nx2 VDD VSS a b latch\n.ends\n"
+    extracted = ".subckt comparator VDD VSS\nX0 qp qn VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15\n.ends\n"
+    assert not blocks.flattened(schematic)
+    assert blocks.flattened(extracted)
+
+
+def test_reused_benches_keep_their_circuit_and_lose_their_control():
+    lines = blocks.circuit_lines("trim")
+    assert ".include levels.spice" in lines
+    assert not any(line.strip().lower() in (".control", ".end") for line in lines)
+    assert any(line.startswith("xdut ") for line in lines)
