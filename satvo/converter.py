@@ -2,6 +2,7 @@
 # converter.py : whole-converter bench, calibration then eight DC codes
 # ==============================================================================
 
+import dataclasses
 import os
 import sys
 from pathlib import Path
@@ -174,7 +175,10 @@ def main():
         temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
         parameters, _ = blocks.measure(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder / "blocks",
                                        os.environ["SIGNOFF_PROCESS"], vdd, vref, vcm, temperature)
-        model_codes, model_trim = model.convert(parameters, inputs, MODEL_SEED, runlen=1)
+        # Transient simulation is noiseless, so the model converts without comparator noise, which would
+        # otherwise move its sign search by a code in some seeds.
+        quiet = dataclasses.replace(parameters, noise=0.0)
+        model_codes, model_trim = model.convert(quiet, inputs, MODEL_SEED, runlen=1)
         values["model_error_lsb"] = dc.model_error(codes, list(model_codes))
         values["model_trim_code"] = model_trim
 
