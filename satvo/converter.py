@@ -2,7 +2,6 @@
 # converter.py : whole-converter bench, calibration then eight DC codes
 # ==============================================================================
 
-import dataclasses
 import os
 import sys
 from pathlib import Path
@@ -175,10 +174,9 @@ def main():
         temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
         parameters, _ = blocks.measure(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder / "blocks",
                                        os.environ["SIGNOFF_PROCESS"], vdd, vref, vcm, temperature)
-        # Transient simulation is noiseless, so the model converts without comparator noise, which would
-        # otherwise move its sign search by a code in some seeds.
-        quiet = dataclasses.replace(parameters, noise=0.0)
-        model_codes, model_trim = model.convert(quiet, inputs, MODEL_SEED, runlen=1)
+        # Transient simulation is noiseless, so the model converts without comparator or kT/C noise, which
+        # would otherwise move its sign search or a code by one in some seeds.
+        model_codes, model_trim = model.convert(parameters, inputs, MODEL_SEED, runlen=1, noise=False)
         values["model_error_lsb"] = dc.model_error(codes, list(model_codes))
         values["model_trim_code"] = model_trim
 

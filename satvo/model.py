@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+from dataclasses import replace
 
 import numpy as np
 
@@ -77,9 +78,14 @@ def sndr_db(parameters, seed):
     return spectrum.sndr_db(codes, signal_bin)
 
 
-def convert(parameters, inputs, seed, runlen=1):
-    """Codes of DC differential inputs after calibration, and the trim code that calibration found."""
+def convert(parameters, inputs, seed, runlen=1, noise=True):
+    """Codes of DC differential inputs after calibration, and the trim code that calibration found.
+
+    With noise off, neither the comparator nor the sampling adds noise, as in a transient simulation.
+    """
+    if not noise:
+        parameters = replace(parameters, noise=0.0)
     converter = Converter(parameters, seed)
     trim = converter.calibrate(runlen)
-    sampled = sampling.sample_levels(parameters, inputs, sar.conversion_period(), converter.sampling_rng)
+    sampled = sampling.sample_levels(parameters, inputs, sar.conversion_period(), converter.sampling_rng if noise else None)
     return converter.convert(sampled), trim

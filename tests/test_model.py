@@ -74,3 +74,10 @@ def test_runs_of_sixteen_trim_closer_under_noise():
 def test_convert_refuses_an_odd_run_length():
     with pytest.raises(ValueError):
         model.convert(TYPICAL, [0.0], 1, runlen=8)
+
+
+def test_quiet_conversion_ignores_its_seed():
+    noisy = replace(TYPICAL, noise=2e-3)
+    inputs = dc.spread_inputs(TYPICAL.vref)
+    assert model.convert(noisy, inputs, 1, noise=False) == model.convert(noisy, inputs, 2, noise=False)
+    assert model.convert(noisy, inputs, 1) != model.convert(noisy, inputs, 2)
