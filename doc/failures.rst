@@ -223,3 +223,46 @@ were tried on the extracted netlist with scaled widths, each against the four wo
 None meets every row, so the drawn design was kept and the row stays pending with its best figure (1.69 mV).
 A tail current that does not follow the common mode, or a trim that ends half a step from its last code, is
 the candidate fix.
+
+27. Controller testbench read its stimulus as unknown
+=====================================================
+
+The testbench around the model read each scenario with ``$fscanf`` called as an argument of another task, and
+Icarus 13 dropped its writes to automatic variables, so the run flag read as x and every check failed. A
+five-line testbench showed the same. The figures now land in module variables.
+
+28. Model's tracking lagged by a fixed delay
+============================================
+
+The first sampling model integrated the switch's RC with a forward step and left an 11 uV lag at the end of
+tracking. Tracking is now solved exactly for an input that is linear over each step.
+
+29. Model sampled the next DC level
+===================================
+
+DC inputs were tracked over windows that ended exactly on a period boundary, so rounding picked the following
+level. Sampling instants now lie at mid-period.
+
+30. Alpha read without the comparator's reset
+=============================================
+
+The first alpha deck of the model bench held the comparator static and read 0.963 at tt, while the converter
+behaved as 0.950 (gain error 5.23 %), so the model's codes lay 6 LSB from the transistors' at 1.05 V. The
+comparator's reset at the clock edge that ends sampling moves charge onto the top plates while the switches
+are still opening (a SAMPLE fall 0.25 ns later gave 0.955, 1.5 ns later 0.962). The deck now clocks the
+comparator as the converter does, with SAMPLE delayed as the bridges delay it, and reads the top-plate
+difference before and after the bits switch, both in the reset phase.
+
+31. Noise deck probed a node that the extraction renames
+========================================================
+
+The model bench reused the comparator noise deck, whose probe ``v(xdut.x1.en)`` does not exist in the
+extracted comparator, because signoff renames inner probes only in its own decks. The model bench renames the
+probe when the netlist's comparator is flat.
+
+32. Model agreement moved with the model's noise
+================================================
+
+With comparator noise on, the model's sign search ended at code 32 at ff_hot where the transistors found 33,
+whose trip point lies only 0.16 mV below zero, and kT/C noise moved one DC code at tt. The transient has no
+noise, so the agreement run converts with neither.
