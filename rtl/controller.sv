@@ -9,6 +9,7 @@ module controller (
     input  logic       rst_n,
     input  logic       runlen16,
     input  logic       cmp,
+    output logic       cmp_clk,
     output logic       sample,
     output logic       short,
     output logic [8:0] up,
@@ -219,6 +220,10 @@ module controller (
     // --------------------------------------------------------------------------
     // Outputs
     // --------------------------------------------------------------------------
+
+    // The flow moves this path onto a branch of the clock tree, so that the
+    // comparator and the registers share the insertion delay.
+    assign cmp_clk = clk;
 
     assign up   = up_held;
     assign dn   = dn_held;

@@ -8,12 +8,12 @@
 // 32 bits a port, so the 38 outputs are split into a DAC vector and a status vector.
 module controller_cosim (
     input  logic [3:0]  digital_in,     // clk rst_n runlen16 cmp
-    output logic [19:0] dac_out,        // sample short up[8:0] dn[8:0]
+    output logic [20:0] dac_out,        // cmp_clk sample short up[8:0] dn[8:0]
     output logic [17:0] status_out      // trim[5:0] dout[9:0] dvalid cal_done
 );
 
     logic       clk, rst_n, runlen16, cmp;
-    logic       sample, short, dvalid, cal_done;
+    logic       cmp_clk, sample, short, dvalid, cal_done;
     logic [8:0] up, dn;
     logic [5:0] trim;
     logic [9:0] dout;
@@ -22,7 +22,7 @@ module controller_cosim (
 
     controller core (.*);
 
-    assign dac_out    = {sample, short, up, dn};
+    assign dac_out    = {cmp_clk, sample, short, up, dn};
     assign status_out = {trim, dout, dvalid, cal_done};
 
 endmodule

@@ -21,7 +21,7 @@ module controller_tb;
     logic [5:0] trim;
     logic [9:0] dout;
 
-    controller dut (.*);
+    controller dut (.cmp_clk(), .*);
 
     always #(PERIOD / 2) clk = ~clk;
 

@@ -1,0 +1,69 @@
+# ==============================================================================
+# controller.sdc : timing constraints of the SAR controller
+# ==============================================================================
+
+source /opt/signoff/sdc.tcl
+
+set period      6.25
+set dac_budget  1.05
+set decision    2.5
+set status_time 1.25
+
+set dac_ports    [get_ports {up[*] dn[*] sample short}]
+set status_ports [get_ports {trim[*] dout[*] dvalid cal_done}]
+set slow_inputs  [get_ports {rst_n runlen16}]
+
+# ------------------------------------------------------------------------------
+# Clock
+# ------------------------------------------------------------------------------
+
+create_clock -name clk -period $period [get_ports clk]
+
+set_timing_derate -early -cell_delay 0.95
+set_timing_derate -late  -cell_delay 1.05
+set_timing_derate -early -net_delay  0.95
+set_timing_derate -late  -net_delay  1.05
+
+# ------------------------------------------------------------------------------
+# Drivers and loads
+# ------------------------------------------------------------------------------
+
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports {clk rst_n runlen16}]
+set_load 0.020 [all_outputs]
+
+# The comparator's decision time is taken at its output buffer, which drives the
+# route to this pin, so cmp gets only an edge rate.
+set_input_transition 0.10 [get_ports cmp]
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+
+set outside [at_mean_arrival clk]
+
+set_input_delay {*}$outside -max $status_time $slow_inputs
+set_input_delay {*}$outside -min 0 $slow_inputs
+
+# The comparator decides at most 2.5 ns after the falling edge of its own clock,
+# which leaves on cmp_clk, so once the tree exists that pin is the reference.
+# The earliest change is taken at the edge itself, because the SR latch holds
+# the previous decision while the comparator resets.
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    set comparator_clock [list -clock clk -reference_pin [get_ports cmp_clk]]
+} else {
+    set comparator_clock [list -clock clk]
+}
+set_input_delay {*}$comparator_clock -clock_fall -max $decision [get_ports cmp]
+set_input_delay {*}$comparator_clock -clock_fall -min 0 [get_ports cmp]
+
+# ------------------------------------------------------------------------------
+# Outputs
+# ------------------------------------------------------------------------------
+
+# UP, DN, SAMPLE and SHORT reach their pins within the clock-to-DAC budget, less
+# about 0.10 ns for the analog driver behind them.
+set_output_delay {*}$outside -max [expr {$period - $dac_budget}] $dac_ports
+set_output_delay {*}$outside -min 0 $dac_ports
+
+set_output_delay {*}$outside -max $status_time $status_ports
+set_output_delay {*}$outside -min 0 $status_ports

@@ -1,0 +1,254 @@
+# ==============================================================================
+# flow.py : controller through ORFS, routed slack and bridge delays
+# ==============================================================================
+
+import hashlib
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT      = Path(__file__).resolve().parent.parent
+CONFIG    = ROOT / "flow" / "config.mk"
+TIMING    = ROOT / "flow" / "routed_timing.tcl"
+DELAYS    = ROOT / "benches" / "controller_delays.inc"
+WORK      = ROOT / "build" / "flow"
+RESULTS   = WORK / "results" / "sky130hd" / "controller" / "base"
+ROUTE_LOG = WORK / "logs" / "sky130hd" / "controller" / "base" / "5_2_route.json"
+LIBERTY   = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
+SOURCES   = [ROOT / "rtl" / "controller.sv", *sorted((ROOT / "flow").iterdir())]
+THREADS   = 2
+
+# Corners that the flow closes at, and the Liberty corner of each bridge process, whose supply is at or
+# below the analog corner's. Of the ff libraries at or below 1.9 V, the 100 C one is nearest to 85 C.
+FLOW_CORNERS   = {"slow": "ss_100C_1v60", "fast": "ff_n40C_1v95"}
+BRIDGE_CORNERS = {"ss": "ss_n40C_1v60", "tt": "tt_025C_1v80", "ff": "ff_100C_1v65"}
+
+# Output groups of the bridges, each timed by its latest pin.
+GROUPS = {"dac":    r"(up|dn)\[\d\]|sample|short",
+          "status": r"dout\[\d\]|dvalid|cal_done",
+          "trim":   r"trim\[\d\]",
+          "clock":  r"cmp_clk"}
+EDGES     = ("rise", "fall")
+FIGURES   = [f"{group}_{edge}" for group in [*GROUPS, "capture"] for edge in EDGES]
+
+# The committed table may differ from a fresh run by this much before the bench fails.
+TOLERANCE = 0.010          # ns
+# Least delay that a bridge stage is given, and the margin kept above it by the clock shift.
+LEAST     = 0.010          # ns
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Running
+# ------------------------------------------------------------------------------
+
+def run_flow():
+    """The whole ORFS flow from the RTL, in a fresh work folder."""
+    shutil.rmtree(WORK, ignore_errors=True)
+    WORK.mkdir(parents=True)
+    command = ["make", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}",
+               f"NUM_CORES={THREADS}"]
+    with open(WORK / "flow.log", "w") as log:
+        done = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise FlowError(f"the flow stopped with exit code {done.returncode}, see {WORK / 'flow.log'}")
+
+
+def run_timing(mode, corner):
+    """Output of one OpenSTA session on the routed design with one Liberty corner."""
+    library = Path(os.environ["PDK_ROOT"]) / LIBERTY.format(corner=corner)
+    if not library.exists():
+        raise FlowError(f"no Liberty file {library}")
+    environment = os.environ | {"SATVO_MODE": mode, "SATVO_RESULTS": str(RESULTS), "SATVO_LIBERTY": str(library)}
+    done = subprocess.run(["openroad", "-no_init", "-threads", "1", "-exit", str(TIMING)],
+                          capture_output=True, text=True, env=environment)
+    (WORK / f"timing_{mode}_{corner}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "[ERROR" in done.stdout + done.stderr:
+        raise FlowError(f"OpenSTA failed on {mode} at {corner}, see {WORK / f'timing_{mode}_{corner}.log'}")
+    return done.stdout
+
+
+# ------------------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------------------
+
+VALUE = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
+LINES = {"setup_slack": rf"setup_slack {VALUE}",
+         "hold_slack":  rf"hold_slack {VALUE}",
+         "output":      rf"output (\S+) (rise|fall) {VALUE}",
+         "capture":     rf"capture (rise|fall) {VALUE}"}
+
+
+def read_timing(text):
+    """Slacks, output times and capture times printed by routed_timing.tcl; a garbled or repeated line fails."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] not in LINES:
+            continue
+        match = re.fullmatch(LINES[words[0]], line.strip())
+        if not match:
+            raise FlowError(f"unparsed timing line: {line!r}")
+        key, value = (words[0], *match.groups()[:-1]), float(match.groups()[-1])
+        if key in found:
+            raise FlowError(f"timing line repeated: {line!r}")
+        found[key] = value
+    return found
+
+
+def slacks(text):
+    found = read_timing(text)
+    missing = [name for name in ("setup_slack", "hold_slack") if (name,) not in found]
+    if missing:
+        raise FlowError(f"no {' or '.join(missing)} in the timing report")
+    return {name: found[(name,)] for name in ("setup_slack", "hold_slack")}
+
+
+def worse_slacks(by_corner):
+    """The worse setup and hold slack over the flow's corners."""
+    if set(by_corner) != set(FLOW_CORNERS):
+        raise FlowError(f"slack for corners {sorted(by_corner)}, not {sorted(FLOW_CORNERS)}")
+    return {name: min(values[name] for values in by_corner.values()) for name in ("setup_slack", "hold_slack")}
+
+
+def route_violations(path):
+    try:
+        metrics = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise FlowError(f"no detailed-route metrics: {error}") from None
+    count = metrics.get("detailedroute__route__drc_errors")
+    if not isinstance(count, int) or count < 0:
+        raise FlowError(f"detailed-route violation count is {count!r}")
+    return count
+
+
+def bridge_figures(text, period=6.25):
+    """Latest output time of each group and capture time of cmp, rise and fall, in ns from the clk pin.
+
+    cmp_clk is the clock itself, so its fall counts from the falling edge of clk.
+    """
+    found = read_timing(text)
+    figures = {}
+    for group, pattern in GROUPS.items():
+        for edge in EDGES:
+            times = [value - (period / 2 if group == "clock" and edge == "fall" else 0)
+                     for (kind, *rest), value in found.items()
+                     if kind == "output" and rest[1] == edge and re.fullmatch(pattern, rest[0])]
+            if not times:
+                raise FlowError(f"no {edge} time for the {group} outputs")
+            figures[f"{group}_{edge}"] = max(times)
+    for edge in EDGES:
+        if ("capture", edge) not in found:
+            raise FlowError(f"no {edge} capture time of cmp")
+        figures[f"capture_{edge}"] = found[("capture", edge)]
+    figures["shift"] = clock_shift(figures)
+    return figures
+
+
+def clock_shift(figures):
+    """Delay of the cosimulated clock, so that the bridge on cmp, capture plus shift, is at least LEAST."""
+    shift = max(0.0, -min(figures["capture_rise"], figures["capture_fall"])) + LEAST
+    stages = {name: value - shift for name, value in figures.items() if not name.startswith("capture")}
+    short = [name for name, value in stages.items() if value < LEAST + 0.05]
+    if short:
+        raise FlowError(f"outputs {', '.join(short)} leave the clock too early for a bridge behind a shifted clock")
+    return shift
+
+
+# ------------------------------------------------------------------------------
+# Committed table
+# ------------------------------------------------------------------------------
+
+def source_digest():
+    digest = hashlib.sha256()
+    for path in SOURCES:
+        digest.update(path.name.encode() + b"\0" + path.read_bytes())
+    return digest.hexdigest()[:16]
+
+
+def table_text(by_process, digest):
+    names = FIGURES + ["shift"]
+    lines = ["* " + "=" * 78,
+             "* controller_delays.inc : routed delays of the controller bridges",
+             "* " + "=" * 78,
+             "* Generated by 'make bridge-delays' (python3 -m satvo.flow --write) from a",
+             f"* fresh ORFS run of flow/config.mk, sources digest {digest} (rtl/controller.sv",
+             "* and flow/). OpenSTA reads the routed design with its SPEF at one Liberty",
+             "* corner for each bridge process. Times in ns from the clk pin of the",
+             "* controller, without derates.",
+             ""]
+    for process, figures in by_process.items():
+        lines.append(f"* {process}: {BRIDGE_CORNERS[process]}")
+        lines += [f".param routed_{process}_{name:<13s} = {figures[name]:.4f}n" for name in names]
+        lines.append("")
+    return "\n".join(lines)
+
+
+def read_table(text):
+    """{process: {figure: ns}} from the committed table; every figure of every process must be there."""
+    table = {}
+    for match in re.finditer(rf"^\.param routed_(ss|tt|ff)_(\w+?)\s*=\s*{VALUE}n\s*$", text, re.M):
+        process, name, value = match[1], match[2], float(match[3])
+        if name in table.get(process, {}):
+            raise FlowError(f"routed_{process}_{name} is set twice")
+        table.setdefault(process, {})[name] = value
+    for process in BRIDGE_CORNERS:
+        missing = [name for name in FIGURES + ["shift"] if name not in table.get(process, {})]
+        if missing:
+            raise FlowError(f"the table has no {process} figures {', '.join(missing)}")
+    return table
+
+
+def drift(committed, fresh):
+    """Largest difference between two tables of the same figures."""
+    return max(abs(committed[process][name] - fresh[process][name])
+               for process in BRIDGE_CORNERS for name in FIGURES + ["shift"])
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def routed_tables():
+    return {process: bridge_figures(run_timing("delays", corner)) for process, corner in BRIDGE_CORNERS.items()}
+
+
+def bench():
+    run_flow()
+    slack = worse_slacks({name: slacks(run_timing("slack", corner)) for name, corner in FLOW_CORNERS.items()})
+    violations = route_violations(ROUTE_LOG)
+    moved = drift(read_table(DELAYS.read_text()), routed_tables())
+    print(f"setup_slack_ns = {slack['setup_slack']:.4f}")
+    print(f"hold_slack_ns = {slack['hold_slack']:.4f}")
+    print(f"route_violations = {violations}")
+    print(f"bridge_delay_drift_ns = {moved:.4f}")
+    if moved > TOLERANCE:
+        raise FlowError(f"the routed delays moved {moved:.4f} ns from {DELAYS.name}: run 'make bridge-delays'")
+
+
+def write(path):
+    run_flow()
+    Path(path).write_text(table_text(routed_tables(), source_digest()))
+
+
+def main(argv):
+    try:
+        if argv[1:2] == ["--write"] and len(argv) == 3:
+            write(argv[2])
+        elif len(argv) == 1:
+            bench()
+        else:
+            raise SystemExit("usage: python3 -m satvo.flow [--write FILE]")
+    except (FlowError, OSError, KeyError) as error:
+        sys.exit(f"flow: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
