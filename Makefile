@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard design/*.sch)
 NETLISTS   := $(patsubst design/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 PYTHON     ?= python3
 
-.PHONY: all netlists layout layout-image rtl requirements convert crossings test clean
+.PHONY: all netlists layout layout-image rtl flow bridge-delays requirements convert crossings test clean
 
 all: netlists layout rtl
 
@@ -69,6 +69,18 @@ rtl: $(RTL_BUILD)/controller_cosim.vvp
 $(RTL_BUILD)/controller_cosim.vvp: $(RTL) rtl/controller_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s controller_cosim $^
+
+# ------------------------------------------------------------------------------
+# Controller through ORFS
+# ------------------------------------------------------------------------------
+
+# The flow works in build/flow and leaves the stock flow untouched. The flow
+# bench fails once the routed delays move from the committed table.
+flow:
+	$(PYTHON) -m satvo.flow
+
+bridge-delays:
+	$(PYTHON) -m satvo.flow --write benches/controller_delays.inc
 
 # ------------------------------------------------------------------------------
 # Whole converter at the typical corner, printing its eight codes

@@ -85,7 +85,8 @@ vsupply    vdd         0 {vdd}
 vreference vref_source 0 {vref}
 rreference vref_source vref 10
 
-* clock with 100 ps edges, reset released at a falling edge
+* clock with 100 ps edges, reset released at a falling edge; the comparator
+* takes its clock from the controller's tree on cmp_clk
 vclock     clk_source  0 pulse(0 {vdd} 0 100p 100p 3.025n 6.25n)
 rclock     clk_source  clk 50
 vreset     rst_n       0 pwl(0 0 {release * 1e9:.4f}n 0 {release * 1e9 + 0.1:.4f}n {vdd})
@@ -97,12 +98,12 @@ vinn       inn_source  0 pwl({pin_n})
 rinp       inp_source  inp 50
 rinn       inn_source  inn 50
 
-xdut vdd 0 vref inp inn clk sample short {UP} {DN} {TRIMS} outp outn satvo_analog
+xdut vdd 0 vref inp inn cmp_clk sample short {UP} {DN} {TRIMS} outp outn satvo_analog
 
 * comparator outputs, route and capture flip-flop pin estimate
 coutp      outp        0 20f
 coutn      outn        0 20f
-xcontrol clk rst_n runlen16 outp sample short {UP} {DN} {TRIMS} {DOUT} dvalid cal_done
+xcontrol clk rst_n runlen16 outp cmp_clk sample short {UP} {DN} {TRIMS} {DOUT} dvalid cal_done
 + controller_bridge supply={vdd} process={process}
 
 .control
@@ -135,7 +136,7 @@ def figures(text, inputs, vdd, vref):
     names += [f"code{index}_{bit}" for index in range(len(inputs)) for bit in range(BITS)]
     values = spice.read_values(text, names)
     expected = edge(RELEASE + CAL)
-    if not 0 < values["cal_done_at"] - expected < 2e-9:
+    if not 0 < values["cal_done_at"] - expected < PERIOD / 2:
         raise spice.SimulationError(f"cal_done rose at {values['cal_done_at']:.4e} s, not just after {expected:.4e} s")
     codes = [dc.code_from_bits([dc.logic_level(values[f"code{index}_{bit}"], vdd) for bit in reversed(range(BITS))])
              for index in range(len(inputs))]

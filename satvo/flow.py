@@ -155,7 +155,7 @@ def bridge_figures(text, period=6.25):
 def clock_shift(figures):
     """Delay of the cosimulated clock, so that the bridge on cmp, capture plus shift, is at least LEAST."""
     shift = max(0.0, -min(figures["capture_rise"], figures["capture_fall"])) + LEAST
-    stages = {name: value - shift for name, value in figures.items() if not name.startswith("capture")}
+    stages = {name: figures[name] - shift for name in FIGURES if not name.startswith("capture")}
     short = [name for name, value in stages.items() if value < LEAST + 0.05]
     if short:
         raise FlowError(f"outputs {', '.join(short)} leave the clock too early for a bridge behind a shifted clock")

@@ -80,6 +80,7 @@ def cosimulation(tmp_path_factory):
     # d_cosim reads a lower-case path relative to the run folder
     os.symlink(image, folder / "controller_cosim.vvp")
     shutil.copy(ROOT / "benches" / "controller_bridge.inc", folder)
+    shutil.copy(ROOT / "benches" / "controller_delays.inc", folder)
     deck = (ROOT / "tests" / "cases" / "controller_cosim.sp").read_text()
     names = ["cal_time_1", "cal_time_2", "short_1", "short_2", "trim_1", "trim_2", "sample_cal",
              "sample_conversion", "sample_start", "switched_cal_1", "switched_reset", "sample_reset",

@@ -51,7 +51,7 @@ ccompare  outp    0 30f
 * ------------------------------------------------------------------------------
 
 xcontrol  clk rst_n runlen16 outp
-+ sample short up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ cmp_clk sample short up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + trim5 trim4 trim3 trim2 trim1 trim0 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 + dvalid cal_done controller_bridge supply={vdd} process=0
 
