@@ -136,7 +136,7 @@ def figures(text, inputs, vdd, vref):
     names += [f"code{index}_{bit}" for index in range(len(inputs)) for bit in range(BITS)]
     values = spice.read_values(text, names)
     expected = edge(RELEASE + CAL)
-    if not 0 < values["cal_done_at"] - expected < PERIOD / 2:
+    if not 0 < values["cal_done_at"] - expected < 2.5e-9:
         raise spice.SimulationError(f"cal_done rose at {values['cal_done_at']:.4e} s, not just after {expected:.4e} s")
     codes = [dc.code_from_bits([dc.logic_level(values[f"code{index}_{bit}"], vdd) for bit in reversed(range(BITS))])
              for index in range(len(inputs))]
