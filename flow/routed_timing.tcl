@@ -2,7 +2,7 @@
 # routed_timing.tcl : slack and bridge delays of the routed controller
 # ==============================================================================
 
-# One Liberty corner is loaded in each session. SATVO_MODE selects the
+# One Liberty corner is loaded in each run. SATVO_MODE selects the
 # flow's own constraints (slack) or a clock alone with zero port delays
 # (delays), from which each output's clock-to-pin time and the capture time
 # of cmp are read as slack against the next edge.

@@ -62,7 +62,7 @@ def run_flow():
 
 
 def run_timing(mode, corner):
-    """Output of one OpenSTA session on the routed design with one Liberty corner."""
+    """Output of one OpenSTA run on the routed design with one Liberty corner."""
     library = Path(os.environ["PDK_ROOT"]) / LIBERTY.format(corner=corner)
     if not library.exists():
         raise FlowError(f"no Liberty file {library}")
