@@ -3,11 +3,10 @@
 # ==============================================================================
 
 import math
-import os
 import re
 from pathlib import Path
 
-from satvo import liberty, spice
+from satvo import flow, spice
 from satvo.parameters import UNITS, Parameters
 
 ROOT          = Path(__file__).resolve().parent.parent
@@ -434,7 +433,11 @@ def measure(header, netlist, folder, process, vdd, vref, vcm, temperature):
     weights = bit_weights(cells)
     extracted = flattened(cells)
 
-    bridge = liberty.bridge_figures(os.environ["PDK_ROOT"], liberty.CORNERS[process])
+    # The deck clocks the comparator straight from its clock, so the controls lag by their routed delay less
+    # that of cmp_clk, the tree branch that clocks the comparator in the converter.
+    routed = flow.read_table(flow.DELAYS.read_text())[process]
+    bridge = {"registered_rise": routed["dac_rise"] - routed["clock_rise"],
+              "registered_fall": routed["dac_fall"] - routed["clock_rise"]}
     text, inputs = alpha_deck(corner, weights, bridge)
     shares, unit_cap = read_alpha(spice.run(text, folder, "alpha"), weights, vref, inputs)
     ron = read_switch(spice.run(switch_deck(corner), folder, "switch"))

@@ -16,6 +16,7 @@ module controller_reset_tb;
     logic [8:0] up, dn;
     logic [5:0] trim;
     logic [9:0] dout;
+    logic       cmp_clk;
 
     controller dut (
         .clk      (clk),
@@ -29,7 +30,8 @@ module controller_reset_tb;
         .trim     (trim),
         .dout     (dout),
         .dvalid   (dvalid),
-        .cal_done (cal_done)
+        .cal_done (cal_done),
+        .cmp_clk  (cmp_clk)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -40,10 +42,10 @@ module controller_reset_tb;
 
     // Every output bit that is not 0 or 1 counts once for each look.
     task automatic look(input string when);
-        logic [39:0] outputs;
-        outputs = {sample, short, up, dn, trim, dout, dvalid, cal_done};
+        logic [40:0] outputs;
+        outputs = {cmp_clk, sample, short, up, dn, trim, dout, dvalid, cal_done};
         checks++;
-        for (int k = 0; k < 40; k++)
+        for (int k = 0; k < 41; k++)
             if (outputs[k] !== 1'b0 && outputs[k] !== 1'b1) begin
                 unknowns++;
                 $display("UNKNOWN at %0t ps %s: outputs %b", $time, when, outputs);

@@ -19,6 +19,7 @@ module controller_tb;
     logic [8:0] up, dn;
     logic [5:0] trim;
     logic [9:0] dout;
+    logic       cmp_clk;
 
     controller dut (
         .clk      (clk),
@@ -32,7 +33,8 @@ module controller_tb;
         .trim     (trim),
         .dout     (dout),
         .dvalid   (dvalid),
-        .cal_done (cal_done)
+        .cal_done (cal_done),
+        .cmp_clk  (cmp_clk)
     );
 
     always #(PERIOD / 2) clk = ~clk;
