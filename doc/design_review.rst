@@ -174,3 +174,39 @@ comparator runs were made. Five more cases were found. They are listed below wit
 The second plan review's case 3 is covered now that the comparator is drawn. Its delay, noise, trim,
 calibration and converter benches run on the extraction at the corners and limits of the schematic rows, and
 ``signoff/comparator.toml`` holds the decision time on the drawn block alone.
+
+4. Review of the model and the flow
+===================================
+
+The model, its block runs and the routed controller were read again against the converter that they stand
+for. Two more cases were found. They are listed below with the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - The decision flip-flop takes pin cmp with no gate and the DAC registers take it behind their enable
+       multiplexer, so at ss_100C_1v60 their capture times lie about 0.23 ns apart. A decision that arrives
+       inside that window, later than the 2.5 ns that the flow constrains (a residue near 10 to 25 uV at
+       ss_cold), is recorded in the code and applied to the DAC with opposite signs, and the code then errs by
+       up to the weight of that bit
+     - medium
+     - Not fixed. Recording bits 9 to 1 from the DAC registers was tried twice and each time synthesis rebuilt
+       the registers' input logic, so setup slack fell to -0.195 ns and -0.265 ns. The model does not hold this
+       case, and no transistor bench meets such a residue. A redundant DAC or a decision flip-flop behind the
+       same multiplexer are the candidate fixes
+     - listed in ``signoff/pending`` (capture_window)
+   * - R17
+     - The DAC bench holds the comparator still with a 10 fF input estimate and reads alpha 0.947 at ff_hot, but
+       the converter's comparator resets as the switches open and the converter behaves as alpha 0.938, just
+       above the 0.937 floor
+     - medium
+     - The model bench measures alpha on satvo_analog with the drawn comparator clocked as in the converter and
+       SAMPLE delayed as the routed controller delays it. A project row holds that alpha at 0.937 or above
+     - model (alpha, row converter_alpha)

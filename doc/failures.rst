@@ -266,3 +266,44 @@ probe when the netlist's comparator is flat.
 With comparator noise on, the model's sign search ended at code 32 at ff_hot where the transistors found 33,
 whose trip point lies only 0.16 mV below zero, and kT/C noise moved one DC code at tt. The transient has no
 noise, so the agreement run converts with neither.
+
+33. Setup on cmp missed by 0.72 ns
+==================================
+
+The first routed controller missed setup from pin cmp to the UP and DN registers by 0.72 ns at ss_100C_1v60.
+A port buffer and a repair buffer sat on cmp (about 0.47 ns), and the port buffering had put a delay cell
+(clkdlybuf4s15_1) on cmp_clk as its weakest buffer. The flow now keeps cmp unbuffered, buffers ports with
+buf_2, and gives the cmp_clk buffer the cell of the clock tree's leaves.
+
+34. DAC outputs over their clock-to-pin budget
+==============================================
+
+With a port buffer after each register, UP, DN, SAMPLE and SHORT reached their pins 0.09 ns after the
+1.05 ns budget at ss_100C_1v60 with the derate (flip-flop about 0.86 ns, buffer about 0.28 ns). The port
+buffers are removed after placement, so the registers drive the pins (0.96 ns). Larger flip-flops were slower.
+
+35. Timing repair stopped on the protected cmp net
+==================================================
+
+repair_timing stopped with ODB-0373 when its pin-swap and cloning moves touched the net of pin cmp, which is
+kept free of buffers. Pin swapping and gate cloning are switched off.
+
+36. Buffer removal deleted every buffer
+=======================================
+
+remove_buffers given a Tcl list as one argument removed all 77 buffers of the design. The names are now
+expanded, and their count is checked first.
+
+37. Setup closed just below zero
+================================
+
+The flow ended at -0.0009 ns setup from cmp to up[0]. A setup margin of 0.05 ns in the repair gives +0.015 ns.
+
+38. Comparator clock off the balanced tree
+==========================================
+
+The clock tree builder does not treat an output port as a sink, so it drove cmp_clk from a separate
+two-buffer branch reached earlier than the registers, and the latency balancer added nothing. After the tree
+is built, the flow moves that buffer onto the net of the decision flip-flop's leaf buffer, gives it the leaf
+cell, and deletes the branch left without a load. At ss_n40C_1v60 cmp_clk now rises 0.86 ns after the clk
+pin, within the registers' clock arrivals, and the bridges carry each corner's own figure.

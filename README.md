@@ -9,9 +9,10 @@ calibration of a 6-bit capacitive trim DAC on the latch nodes.
             VREF (1.2 V)          VDD        CLK 160 MHz       RST_N RUNLEN16
                |                   |             |                 |    |
  INP --[bootstrap]--+-- TOPP --+---|------[comparator]-- OUTP --[controller]--> DOUT[9:0]
-                    |  [cdac]  |   |   preamp > latch      |          |  |     DVALID, CAL_DONE
- INN --[bootstrap]--+-- TOPN --+   |   trimdac on latch   TRIM[5:0] <-+  |
-         ^ SAMPLE        ^ UP[8:0], DN[8:0], SHORT  <---------------------+
+                    |  [cdac]  |   |   preamp > latch   ^  |          |  |     DVALID, CAL_DONE
+ INN --[bootstrap]--+-- TOPN --+   |   trimdac on latch |  TRIM[5:0] <-+  |
+         ^ SAMPLE        ^ UP[8:0], DN[8:0], SHORT  <---|-----------------+
+                                                        +-- cmp_clk, a branch of the controller's clock tree
 ```
 
 ## Results
@@ -74,6 +75,12 @@ The whole sign-off, as CI runs it, is `make all` followed by `signoff run` on `s
 converter) and `signoff/comparator.toml` (the drawn comparator alone). The runs at the crossings of process,
 supply and temperature are made outside CI by `make crossings`, which records them in `doc/crossings.rst`.
 
+The controller is placed and routed by the stock OpenROAD flow with `make flow` (in `build/flow`). Its routed
+clock-to-output delays at each bridge corner are written into `benches/controller_delays.inc` by
+`make bridge-delays`, and the flow bench fails when a fresh route moves them by more than 10 ps. Records too
+long for CI come from the behavioural model with `make records` (`doc/records.rst`). The datasheet's curves
+and its table of characteristics are drawn from a named sign-off run by `make plots` and `make datasheet`.
+
 ## Operation
 
 Calibration runs once after RST_N is released. It samples the input for five cycles, joins the top plates for
@@ -82,7 +89,10 @@ ones over one or sixteen decisions (RUNLEN16). With RUNLEN16 high it takes about
 reset release in the controller bench (RTL in Icarus at 160 MHz). The trim code suits the common mode present
 during calibration, so the working common mode must be applied before RST_N is released. Conversions of 16
 cycles follow, and DVALID strobes for one cycle when DOUT changes. UP and DN leave registers that take the
-comparator's decision at the edge that ends their bit's cycle.
+comparator's decision at the edge that ends their bit's cycle, and drive their pins with no buffer. The
+comparator is clocked from the controller's output cmp_clk, a leaf of the same clock tree as the registers,
+so that the tree's insertion delay cancels. The datasheet (`doc/datasheet.rst`) gives pins, operating
+conditions, calibration and the characteristics.
 
 ## Design files
 
@@ -98,9 +108,13 @@ simulates its extraction. The table lists the sources.
 | comparator layout | `design/comparator_layout.tcl` | Magic script with the kit's device generators |
 | satvo_analog | `design/satvo_analog.sch` | two switches, DAC and comparator |
 | controller | `rtl/controller.sv` | SAR sequencer and trim search, cosimulated through `rtl/controller_cosim.sv` |
+| controller flow | `flow/` | ORFS configuration, constraints and the steps that join cmp_clk to the clock tree |
+| model | `satvo/model.py` and its parts | sampling, DAC, comparator, SAR and trim search, spectrum, linearity, erf fit |
 
-Benches are ngspice decks in `benches/`. The converter and controller benches are Python commands in
-`satvo/`, which also holds the measurement code that the tests in `tests/` check.
+Benches are ngspice decks in `benches/`. The converter, model, controller and flow benches are Python
+commands in `satvo/`, which also holds the measurement code that the tests in `tests/` check. The model bench
+runs short block simulations at its corner (alpha with the comparator clocked, DAC weights read from the
+netlist, switch resistance, trip point, trim step, noise and decision times) and feeds them to the model.
 
 ## Layout
 
@@ -117,5 +131,4 @@ extraction (ss_cold, 0.8 V), within 3 ns at every corner and common mode.
 
 ## Open work
 
-Every open row and part is listed in `signoff/pending`. The behavioural model, the controller's OpenROAD
-flow, the comparator clock from the controller's clock tree and the datasheet are not built yet.
+Every open row and part is listed in `signoff/pending` with its reason.
