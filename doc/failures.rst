@@ -307,3 +307,12 @@ two-buffer branch reached earlier than the registers, and the latency balancer a
 is built, the flow moves that buffer onto the net of the decision flip-flop's leaf buffer, gives it the leaf
 cell, and deletes the branch left without a load. At ss_n40C_1v60 cmp_clk now rises 0.86 ns after the clk
 pin, within the registers' clock arrivals, and the bridges carry each corner's own figure.
+
+39. Converter alpha below its floor at ff_hot
+=============================================
+
+The model bench measures alpha on satvo_analog with the comparator clocked as in the converter. With the
+routed controller delays, SAMPLE fell 0.42 ns after the comparator's reset began at ff_hot, and alpha read
+0.9366 against the 0.937 floor (the DAC bench, with the comparator held still, read 0.947). The sampling
+switch was narrowed from 64 um to 56 um, which cuts its 29 fF on the top plate by about 4 fF. Alpha at ff_hot
+is now 0.9376, and the switch's resistance at ss_cold and 1.6 V rose from 115 ohm to 128 ohm, inside 150 ohm.
