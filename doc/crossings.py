@@ -14,14 +14,42 @@ CONFIG = "signoff/satvo.toml"
 RECORD = Path("doc/crossings.rst")
 
 # name, base corner, settings over the base corner, benches
+BLOCKS = ["comparator_delay", "trim", "bootstrap", "cdac", "model"]
 CROSSINGS = [
-    ("ss, 85 C, 1.7 V",        "ss_cold", ["temp=85", "vdd=1.7"],  ["comparator_delay", "trim"]),
-    ("ff, -40 C, 1.9 V",       "ff_hot",  ["temp=-40", "vdd=1.9"], ["comparator_delay", "trim"]),
-    ("ff, 85 C, 1.7 V",        "ff_hot",  ["temp=85", "vdd=1.7"],  ["comparator_delay", "trim"]),
-    ("tt, -40 C, 1.7 V",       "tt",      ["temp=-40", "vdd=1.7"], ["comparator_delay", "trim"]),
+    ("ss, 85 C, 1.7 V",        "ss_cold", ["temp=85", "vdd=1.7"],  BLOCKS),
+    ("ff, -40 C, 1.9 V",       "ff_hot",  ["temp=-40", "vdd=1.9"], BLOCKS),
+    ("ff, 85 C, 1.7 V",        "ff_hot",  ["temp=85", "vdd=1.7"],  BLOCKS),
+    ("tt, -40 C, 1.7 V",       "tt",      ["temp=-40", "vdd=1.7"], BLOCKS),
+    ("ss transistors with low resistors and capacitors, -40 C, 1.7 V",
+                               "ss_cold_passive_low",  [],         ["bootstrap", "cdac", "model"]),
+    ("ff transistors with high resistors and capacitors, 85 C, 1.9 V",
+                               "ff_hot_passive_high",  [],         ["bootstrap", "cdac", "model"]),
     ("tt, common mode 0.8 V",  "tt",      ["vcm=0.8"],             ["converter"]),
     ("tt, common mode 1.0 V",  "tt",      ["vcm=1.0"],             ["converter"]),
 ]
+
+# Corners with the passives set against the transistors, in a configuration that adds them to the sign-off one
+PASSIVES = Path("build/crossings/passives.toml")
+PASSIVE_CORNERS = """include = "signoff/satvo.toml"
+
+[[corner]]
+name    = "ss_cold_passive_low"
+process = "ss"
+vdd     = 1.7
+temp    = -40
+res     = "low"
+cap     = "low"
+params  = { vref = 1.2, vcm = 0.9 }
+
+[[corner]]
+name    = "ff_hot_passive_high"
+process = "ff"
+vdd     = 1.9
+temp    = 85
+res     = "high"
+cap     = "high"
+params  = { vref = 1.2, vcm = 0.9 }
+"""
 
 
 # ------------------------------------------------------------------------------
@@ -29,7 +57,8 @@ CROSSINGS = [
 # ------------------------------------------------------------------------------
 
 def command(base, settings, benches, folder, cores):
-    line = ["signoff", "sim", CONFIG, *benches, "--corner", base, "-j", str(cores), "--out", str(folder)]
+    config = str(PASSIVES) if "passive" in base else CONFIG
+    line = ["signoff", "sim", config, *benches, "--corner", base, "-j", str(cores), "--out", str(folder)]
     for setting in settings:
         line += ["--at", setting]
     return line
@@ -73,7 +102,8 @@ def record(results, commit, today):
              "=" * len(title), title, "=" * len(title), "",
              f"The runs below were made by ``make crossings`` on commit {commit} ({today}) with ``signoff sim``, "
              "which judges each row against its limit. Each crossing takes a corner of the sign-off configuration "
-             "and moves its temperature, supply or input common mode. The comparator is its extraction in every run, "
+             "and moves its temperature, supply or input common mode, or sets the kit's resistors and capacitors against "
+             "its transistors. The comparator is its extraction in every run, "
              "and the sampling switch and DAC are schematics, which signoff marks as on the schematic. Rows that are "
              "not met stay in the tables, and a run that failed is recorded as such.", ""]
     for number, (crossing, (line, rows, outcome)) in enumerate(zip(CROSSINGS, results), start=1):
@@ -94,9 +124,11 @@ def main():
     parser.add_argument("-j", "--cores", type=int, default=8)
     arguments = parser.parse_args()
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
-    # Three crossings at a time, each on its share of the cores
-    share = max(1, arguments.cores // 3)
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    PASSIVES.parent.mkdir(parents=True, exist_ok=True)
+    PASSIVES.write_text(PASSIVE_CORNERS)
+    # Four crossings at a time, each on its share of the cores
+    share = max(1, arguments.cores // 4)
+    with ThreadPoolExecutor(max_workers=4) as pool:
         results = list(pool.map(lambda job: run(*job, share), enumerate(CROSSINGS)))
     for crossing, result in zip(CROSSINGS, results):
         print(f"{crossing[0]}: {'no table' if result[1] is None else f'exit code {result[2]}'}")
