@@ -58,8 +58,8 @@ The table below was written by `doc/readme_results.py` from `signoff run signoff
 
 ## Use
 
-The tools below must be on the path: ngspice, xschem, Magic, KLayout, Icarus Verilog, Yosys and `signoff`,
-the sign-off command that the project needs. `make convert` and `make test` install the Python packages in
+The tools below must be on the path: ngspice, xschem, Magic, KLayout, Icarus Verilog, Yosys, OpenROAD and
+`signoff`, the sign-off command that the project needs, and `FLOW_HOME` must name the OpenROAD flow scripts. `make convert` and `make test` install the Python packages in
 `requirements.txt` themselves. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends
 SIGNOFF OPEN has every failure listed in `signoff/pending`.
 
