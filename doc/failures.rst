@@ -316,3 +316,14 @@ routed controller delays, SAMPLE fell 0.42 ns after the comparator's reset began
 0.9366 against the 0.937 floor (the DAC bench, with the comparator held still, read 0.947). The sampling
 switch was narrowed from 64 um to 56 um, which cuts its 29 fF on the top plate by about 4 fF. Alpha at ff_hot
 is now 0.9376, and the switch's resistance at ss_cold and 1.6 V rose from 115 ohm to 128 ohm, inside 150 ohm.
+
+40. Switch resistance and alpha pull apart at the crossings
+===========================================================
+
+The corner crossings (outside CI) found the sampling switch at 175 ohm at ss, 85 C, 1.7 V, against the
+150 ohm budget, and the converter's alpha at 0.934 at ff, 85 C, 1.7 V, against the 0.937 floor. The 64 um
+switch would have given about 153 ohm and 0.933. A wider switch lowers alpha, and a narrower one raises the
+resistance, so the switch alone cannot meet both. The model, which takes the measured resistance table and
+alpha, gives 61.1 dB and 61.0 dB of SNDR at these crossings, and full scale at 0.934 still spans the 1.05 V
+inputs. Both cases are listed as open. A smaller comparator input or a lower-capacitance calibration short
+would give alpha the margin to widen the switch.
