@@ -129,8 +129,9 @@ The converter is specified over the conditions below.
      -
      - MS/s
 
-The differential full scale is ±1.2 V times alpha, the share of the array in the top-plate capacitance. Alpha
-lies between 0.94 and 0.97 over the corners, and the loss is the gain error of section 6.
+The differential full scale is ±1.2 V times alpha, the share of the array in the top-plate capacitance as
+the converter sees it. Alpha lies between 0.938 (ff_hot) and 0.965 (ss_cold) over the corners, so full scale
+is at least ±1.125 V, and the loss is the gain error of section 6.
 
 4. Conversion
 =============
@@ -186,13 +187,270 @@ comparator layout. Noise figures are estimates from a small-signal noise analysi
 simulation is noiseless.
 
 .. characteristics begin
+
+Figures from the CI run of commit 7cfe0bf (.ci/run on a clean clone, signoff run signoff/satvo.toml, verdict OPEN), written by doc/datasheet_table.py.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 8 8 14 7 21
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+     - Source
+   * - Comparator decision time at 1 mV overdrive about its trip point, extracted once drawn
+     - 1.044
+     - 1.375
+     - 2.102
+     - at most 3
+     - ns
+     - extracted
+   * - Input-referred comparator noise, an estimate from .noise of the preamplifier at its integration operating point
+     - 0.1632
+     - 0.1632
+     - 0.2093
+     - at most 0.8
+     - mV rms
+     - extracted
+   * - Input-referred comparator noise, stretch goal
+     - 0.1632
+     - 0.1632
+     - 0.2093
+     - at most 0.5 (stretch)
+     - mV rms
+     - extracted
+   * - Largest input-referred step of the trim DAC
+     - 0.5195
+     - 0.8398
+     - 1.059
+     - at most 1.2
+     - mV
+     - extracted
+   * - Smaller of the two input-referred trim ranges about the mid code
+     - 16.14
+     - 26.04
+     - 32.72
+     - at least 15
+     - mV
+     - extracted
+   * - Magnitude of comparator offset after calibration, transistors, over the mismatch run
+     - 0.03418
+     - 0.5469
+     - 0.9619
+     - at most 1.5
+     - mV
+     - extracted
+   * - Sigma of comparator offset before trim (reported)
+     - 4.136
+     - 
+     - 4.329
+     - reported (stretch)
+     - mV
+     - extracted
+   * - Calibration time from reset release
+     - 721.9
+     - 721.9
+     - 721.9
+     - at most 1000
+     - ns
+     - RTL in Icarus
+   * - Worst error of eight DC inputs after calibration, gain error divided out, typical corner
+     - 1.12
+     - 1.12
+     - 1.12
+     - at most 2
+     - LSB
+     - extracted comparator, schematic switches and DAC
+   * - Worst error of eight DC inputs after calibration, gain error divided out
+     - 0.5463
+     - 1.12
+     - 1.12
+     - at most 2
+     - LSB
+     - extracted comparator, schematic switches and DAC
+   * - Gain error of the eight DC inputs (reported)
+     - 3.697
+     - 5.23
+     - 6.633
+     - reported (stretch)
+     - %
+     - extracted comparator, schematic switches and DAC
+   * - Analog supply current at 10 MS/s, reference and logic excluded
+     - 92.62
+     - 92.62
+     - 92.62
+     - at most 150
+     - uA
+     - extracted comparator, schematic switches and DAC
+   * - Reference charge per conversion (reported)
+     - 1.166
+     - 1.498
+     - 1.9
+     - reported (stretch)
+     - pC
+     - extracted comparator, schematic switches and DAC
+   * - SNDR near Nyquist on the model, parameters from block simulations at the same corner
+     - 60.94
+     - 61.14
+     - 61.14
+     - at least 56
+     - dB
+     - model, block runs at the corner
+   * - SNDR near Nyquist on the model, stretch goal
+     - 60.94
+     - 61.14
+     - 61.14
+     - at least 58 (stretch)
+     - dB
+     - model, block runs at the corner
+   * - Largest difference between model and transistor codes of the eight DC inputs
+     - 1
+     - 1
+     - 1
+     - at most 1
+     - LSB
+     - model against the converter's transistors
+   * - Failed checks of the controller's self-checking bench
+     - 0
+     - 0
+     - 0
+     - at most 0
+     - 
+     - RTL in Icarus
+   * - Outputs unknown after reset in Icarus
+     - 0
+     - 0
+     - 0
+     - at most 0
+     - 
+     - RTL in Icarus
+   * - Worst setup slack of the routed controller, slow and fast corners
+     - 0.0151
+     - 0.0151
+     - 0.0151
+     - at least 0
+     - ns
+     - routed controller
+   * - Worst hold slack of the routed controller, slow and fast corners
+     - 0.1773
+     - 0.1773
+     - 0.1773
+     - at least 0
+     - ns
+     - routed controller
+   * - Detailed-route violations of the controller
+     - 0
+     - 0
+     - 0
+     - at most 0
+     - 
+     - routed controller
+   * - Comparator decision time at 0.25 mV overdrive about its trip point
+     - 2.057
+     - 
+     - 2.33
+     - at most 2.5
+     - ns
+     - extracted
+   * - Least signed step of the trim DAC over every code
+     - 0.5039
+     - 0.8164
+     - 1.02
+     - at least 0
+     - mV
+     - extracted
+   * - Largest trim step next to the code that the sign search finds, over the mismatch run
+     - 0.8174
+     - 0.835
+     - 0.9287
+     - at most 1.25
+     - mV
+     - extracted
+   * - Offset after a trim at 0.8 V common mode measured at 1.0 V, and the reverse, larger of the two
+     - 0.2686
+     - 0.9424
+     - 1.694
+     - at most 1.5
+     - mV
+     - extracted
+   * - Largest voltage across any terminal pair, bulk included, of a 1.8 V device in the sampling switch
+     - 1.77
+     - 1.862
+     - 1.956
+     - at most 1.98
+     - V
+     - schematic
+   * - On-resistance of the sampling switch, larger of VIN = 0.2 V and 1.6 V
+     - 109.4
+     - 114.5
+     - 127.7
+     - at most 150
+     - ohm
+     - schematic
+   * - MSB step over its ideal, the array's share of the top-plate capacitance
+     - 0.951
+     - 0.9623
+     - 0.9707
+     - at least 0.937
+     - 
+     - schematic
+   * - Equivalent time constant of the MSB step, from the UP[8] edge to 0.5 LSB
+     - 0.09676
+     - 0.1217
+     - 0.1655
+     - at most 0.3
+     - ns
+     - schematic
+   * - Worst error of eight DC inputs after calibration over mismatch samples, offset left in, gain error divided out
+     - 0.4472
+     - 0.4472
+     - 1.12
+     - at most 2
+     - LSB
+     - extracted comparator, schematic switches and DAC
+   * - Magnitude of the offset term of a gain and offset fit to the eight DC codes after calibration, over mismatch samples
+     - 0
+     - 0
+     - 0.375
+     - at most 1
+     - LSB
+     - extracted comparator, schematic switches and DAC
+   * - Trim code found by the controller in the converter against the calibration bench's sign search on the comparator alone, both without mismatch
+     - 0
+     - 0
+     - 0
+     - at most 1
+     - 
+     - extracted comparator, schematic switches and DAC
+   * - Array share of the top-plate capacitance with the drawn comparator clocked as in the converter
+     - 0.9376
+     - 0.9502
+     - 0.9649
+     - at least 0.937
+     - 
+     - block run, extracted comparator, schematic switches and DAC
+
 .. characteristics end
+
+One project row is not met. The offset after a trim at one end of the common-mode range, measured at the
+other, reaches 1.69 mV at tt (sample 14) against 1.5 mV, so the working common mode must be the one applied
+during calibration. The flow's setup slack (0.015 ns) and the converter's alpha at ff_hot (0.9376) hold their
+limits with little margin. Outside the corners of this table, the corner crossings give a switch resistance of
+175 ohm at ss, 85 C and 1.7 V, and an alpha of 0.934 at ff, 85 C and 1.7 V, where the model still gives
+61.1 dB and 61.0 dB of SNDR.
+
+The model's long records (65536-point spectrum, DNL and INL from a ramp, residual offset over 1000 mismatch
+draws) give SNDR of 60.8 dB to 61.1 dB, DNL within 0.16 LSB, INL within 0.19 LSB and no residual offset
+beyond 1.15 mV with runs of sixteen. They are recorded in ``doc/records.rst``.
 
 7. Curves
 =========
 
-The curves below were drawn by ``doc/plots.py`` from the run named in section 6 and from the model records
-of ``doc/model_records.rst``.
+The curves below were drawn by ``doc/plots.py`` (``make plots``) from the CI run of commit 7cfe0bf and from
+the model records of ``doc/records.rst``, which take their parameters from the same run.
 
 The trim characteristic gives the comparator's trip point at each of the 64 trim codes at 0.9 V common mode
 (extracted comparator, no mismatch).
@@ -205,11 +463,13 @@ comparator, runs of one) and for the model's draws.
 .. image:: offset_calibration.png
 
 The decision time against overdrive shows the extracted comparator's times at 1 mV and 0.25 mV about its trip
-point, joined by the regeneration law that the model uses.
+point, at each corner and common mode, joined by the regeneration law that the model uses. Only the two
+points of each line are simulated.
 
 .. image:: decision_time.png
 
-The model's spectrum near Nyquist, and its DNL and INL, use parameters from the block runs at tt.
+The model's spectrum near Nyquist, and its DNL and INL, use parameters from the block runs at tt and one DAC
+mismatch draw.
 
 .. image:: model_spectrum.png
 

@@ -29,6 +29,12 @@ SOURCES = {
     "flow":             "routed controller",
 }
 
+# Figures whose source differs from their bench's
+FIGURE_SOURCES = {
+    "converter.model_error_lsb": "model against the converter's transistors",
+    "model.alpha":               "block run, extracted comparator, schematic switches and DAC",
+}
+
 
 # ------------------------------------------------------------------------------
 # Rows and values
@@ -87,7 +93,7 @@ def table(root, run):
         entries = measured.get(row["name"], [])
         low = min((value for _, value in entries), default=None)
         high = max((value for _, value in entries), default=None)
-        source = SOURCES.get(bench)
+        source = FIGURE_SOURCES.get(row["figure"], SOURCES.get(bench))
         if source is None:
             raise ValueError(f"row {row['name']} reads bench {bench}, whose source is not named")
         if not entries:

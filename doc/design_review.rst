@@ -28,7 +28,7 @@ The table gives each finding with its severity, the fix, and the run that covers
      - Top-plate parasitic shrinks the span to 1.2 V times alpha, so a +1.15 V input leaves a 4 LSB residue
      - high
      - Full scale is 1.2 V times alpha, alpha at least 0.937 at every corner, DC inputs within 1.05 V, model tone 0.5 dB below its corner's full scale
-     - converter (dc_error_lsb, gain_error_pct), cdac (alpha); model (sndr_db) when built
+     - converter (dc_error_lsb, gain_error_pct), cdac (alpha), model (sndr_db, alpha)
    * - R2
      - Late decisions bias the trim search by a step at ss_cold
      - high
@@ -38,7 +38,7 @@ The table gives each finding with its severity, the fix, and the run that covers
      - Clock to DAC driver takes 1.15 ns at the slow Liberty corner, so the bit cycle does not close
      - high
      - Budget of 1.15 ns, tau at most 0.30 ns with cap-high units, bridges carry the Liberty clock-to-output of the corner
-     - converter at ss_cold (dc_error_lsb), cdac (tau_ns); the flow's output delays stay open until the flow is built
+     - converter at ss_cold (dc_error_lsb), cdac (tau_ns), flow (setup_slack_ns with the output delays)
    * - R4
      - A comparator at the 3 ns limit is late for every residue under about 4 LSB
      - high
@@ -93,8 +93,8 @@ same columns.
    * - S1
      - Clock tree, flip-flop, steering gate and output buffer take 1.8 ns at the slow corner, leaving 3.7 tau for the MSB
      - high
-     - Output bridges carry the flip-flop, a steering gate and an output buffer at the nearest Liberty corner; the comparator clock from the controller's clock tree is open
-     - converter at ss_cold; the flow's output delays and a comparator clock from the clock tree stay open until the flow is built
+     - Output bridges carry the routed clock-to-output delays of each corner, and the comparator is clocked from cmp_clk, a leaf of the controller's clock tree
+     - converter at ss_cold with the routed bridges and the comparator clocked from cmp_clk, flow (setup_slack_ns, hold_slack_ns)
    * - S2
      - A trim bit 4 of 17 units hides a 1.5 mV step at the carries 15 to 16 and 47 to 48, outside the codes measured
      - medium
@@ -154,8 +154,8 @@ comparator runs were made. Five more cases were found. They are listed below wit
        With every gate level of the synthesised controller the slowest DN path took 2.88 ns at ss_cold and the
        DC error there rose to 5.2 LSB, so UP and DN now leave registers that take pin cmp through their enable
        multiplexer at the edge that ends their bit's cycle. The bridges carry that multiplexer and the setup on
-       pin cmp. Routed delays wait for the controller's flow
-     - converter at ss_cold (dc_error_lsb), controller (failures); the flow's output delays are open
+       pin cmp. The bridges now carry the routed delays
+     - converter at ss_cold (dc_error_lsb), controller (failures), flow (setup_slack_ns with the output delays)
    * - R14
      - The trim bench saw 16 of 63 transitions and took steps unsigned
      - medium
@@ -210,3 +210,86 @@ for. Two more cases were found. They are listed below with the same columns.
      - The model bench measures alpha on satvo_analog with the drawn comparator clocked as in the converter and
        SAMPLE delayed as the routed controller delays it. A project row holds that alpha at 0.937 or above
      - model (alpha, row converter_alpha)
+
+5. Runs
+=======
+
+Every finding above was checked again in the CI run of commit 7cfe0bf (``.ci/run`` on a clean clone, which
+ran ``signoff run`` on ``signoff/satvo.toml`` and ``signoff/comparator.toml``). The table gives the figure
+that each finding's bench printed in that run, worst over its corners, common modes and samples. Comparator
+figures are from its extraction, the switch and DAC are schematics, and SNDR is the model's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 62 30
+
+   * - ID
+     - Figure in the CI run of commit 7cfe0bf
+     - Status
+   * - R1
+     - gain error 3.70 % to 6.63 %, DC error at most 1.12 LSB, converter alpha at least 0.9376, SNDR at least 60.94 dB
+     - met
+   * - R2
+     - decision at 0.25 mV at most 2.33 ns, residual offset at most 0.96 mV over 48 samples, trim code error 0
+     - met
+   * - R3
+     - DC error at ss_cold 0.55 LSB, DAC tau at most 0.166 ns, flow setup slack +0.015 ns
+     - met
+   * - R4
+     - decision at 1 mV at most 2.10 ns (ss_cold, 0.8 V), DC error at ss_cold 0.55 LSB
+     - met
+   * - R5
+     - decision times taken about the bisected trip point at every corner and common mode
+     - met
+   * - R6
+     - noise estimate at most 0.209 mV rms
+     - met
+   * - R7
+     - DC error at most 1.12 LSB at every corner
+     - met
+   * - R8
+     - decision time, trim and switch stress at 0.8, 0.9 and 1.0 V, stress at most 1.956 V
+     - met
+   * - R9
+     - switch stress at most 1.956 V (ff_hot, 1.0 V), no unknown output after reset
+     - met
+   * - R10
+     - trim step at most 1.059 mV, final step at most 0.929 mV
+     - met
+   * - S1
+     - DC error at ss_cold 0.55 LSB with routed bridges, flow setup and hold slack +0.015 ns and +0.177 ns
+     - met
+   * - S2
+     - trim step at most 1.059 mV over every code
+     - met
+   * - S3
+     - trim range at least 16.14 mV on the extraction
+     - met
+   * - S4
+     - offset after a trim at the other common mode 1.69 mV at tt sample 14
+     - missed, pending
+   * - R11
+     - DC error over three samples at most 1.12 LSB, offset term at most 0.375 LSB; fault trim_stuck_mid caught at 1.5 LSB
+     - met
+   * - R12
+     - decision times on both outputs with 20 fF loads, as R2 and R4
+     - met
+   * - R13
+     - DC error at ss_cold 0.55 LSB, no controller check failed, flow setup slack +0.015 ns
+     - met
+   * - R14
+     - least signed trim step 0.504 mV
+     - met
+   * - R15
+     - residual offset at most 0.96 mV and final step at most 0.929 mV, each trim unit with its own draw
+     - met
+   * - R16
+     - no bench holds the case
+     - open, pending (capture_window)
+   * - R17
+     - converter alpha 0.9376 at ff_hot, 0.9502 at tt, 0.9649 at ss_cold
+     - met
+
+The planted faults were caught in the same run: crossed DAC bits 6 and 7 (DC error 75.5 LSB), bit 6 typed as
+23 units (model SNDR 26.8 dB), the stale trim decision (170 failed checks), the trim register stuck at code
+32 (offset term 1.5 LSB at sample 3), and, in the comparator's configuration, the crossed input finger (LVS).

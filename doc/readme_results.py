@@ -29,7 +29,9 @@ def table_section(folder, commit):
         f"{commit}, whose verdict was {verdict}, at the corners named in each row. Transistor rows come from the "
         "comparator's extraction, and a status that reads on the schematic marks a bench that also holds a "
         "schematic block (the sampling switch and the DAC, so also the whole converter, whose comparator is still "
-        "the extraction). Open rows are listed with their reasons in `signoff/pending`.",
+        "the extraction). SNDR rows are model figures, whose parameters come from block runs of the same kind at "
+        "the same corner, and the flow rows come from the routed controller. Open rows are listed with their "
+        "reasons in `signoff/pending`.",
         "",
         table,
     ])

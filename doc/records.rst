@@ -6,113 +6,168 @@
 Satvo model records
 ===================
 
-These records come from the behavioural model alone, so every figure in them is a model figure. They were made by ``make records`` on commit 2a7eb0b, which runs ``python3 -m satvo.records``. The model samples through the switch's input-dependent resistance with kT/C noise, switches the DAC with alpha-scaled binary steps and a seeded unit mismatch draw, and decides once per clock cycle with a trimmed, noisy comparator whose late decisions return the previous one. The controller's search and SAR run cycle by cycle as in the RTL.
+These records come from the behavioural model alone, so every figure in them is a model figure. They were made by ``make records`` (``python3 -m satvo.records``) on commit 7cfe0bf, with the parameters that the model bench wrote into its run folders (``parameters.json``) in the CI run of that commit, at tt, ss_cold and ff_hot. The model samples through the switch's input-dependent resistance with kT/C noise, switches the DAC with alpha-scaled binary steps and a seeded unit mismatch draw, and decides once per clock cycle with a trimmed, noisy comparator whose late decisions return the previous one. The controller's search and SAR run cycle by cycle as in the RTL.
 
 1. Parameters
 =============
 
-Only the typical corner was recorded, from the test case ``tests/cases/model_typical.json``, because no model run folder holds block-simulation parameters yet. The slow and fast corners are not recorded. The comparator offset sigma before trim (4.17 mV) is the calibration bench's ``offset_before_trim`` sigma on the extracted comparator at the last CI run, and is given to the script on the command line. Table 1 lists the figures that the records used.
+Table 1 lists the figures of the block simulations that the model bench ran at each corner (extracted comparator, schematic switch and DAC). The unit mismatch sigma (0.41 %) is the kit's figure and a default of the model. The comparator offset sigma before trim (4.33 mV) is the largest of the three corners' ``offset_before_trim`` sigmas of the calibration bench in the same CI run (ff_hot, 16 samples of the extracted comparator), and is given to the script on the command line.
 
-.. list-table:: Table 1. Model figures of the recorded corner
+.. list-table:: Table 1. Model figures of each corner
    :header-rows: 1
 
    * - Figure
-     - Value
-     - Source
+     - tt
+     - ss_cold
+     - ff_hot
    * - alpha
-     - 0.94
-     - typical test case
-   * - unit capacitor
-     - 2.65 fF
-     - typical test case
-   * - unit mismatch sigma
-     - 0.41 %
-     - PDK figure, default of the model
-   * - sampling switch
-     - 60 to 120 ohm from 0.2 V to 1.6 V
-     - typical test case
-   * - trip point at code 32
-     - 2.6 mV
-     - typical test case
-   * - trim step
-     - 0.9 mV
-     - typical test case
-   * - comparator noise
-     - 0.21 mV rms
-     - typical test case
-   * - decision time at 1 mV, regeneration
-     - 1.5 ns, 0.15 ns
-     - typical test case
-   * - offset sigma before trim
-     - 4.17 mV
-     - calibration bench, extracted comparator
+     - 0.9502
+     - 0.9649
+     - 0.9376
+   * - unit capacitor (fF)
+     - 2.645
+     - 3.457
+     - 1.981
+   * - switch resistance, 0.2 V to 1.6 V (ohm)
+     - 78.8 to 114.5
+     - 75.1 to 128.0
+     - 81.2 to 109.9
+   * - trip point at code 32 (mV)
+     - -0.68
+     - -0.44
+     - -1.11
+   * - trim step (mV)
+     - 0.818
+     - 0.576
+     - 0.948
+   * - comparator noise, estimate (mV rms)
+     - 0.163
+     - 0.209
+     - 0.204
+   * - decision time at 1 mV (ns)
+     - 1.375
+     - 1.872
+     - 1.114
+   * - regeneration time constant (ps)
+     - 44.8
+     - 169.1
+     - 28.6
 
 2. Residual offset after calibration
 ====================================
 
-Each draw moves the trip point at code 32 by a Gaussian draw of 4.17 mV sigma about its typical value, runs the start-up search with its own noise seed and takes the trip point at the final code. Table 2 gives the result over 1000 draws at each run length.
+Each draw moves the trip point at code 32 by a Gaussian draw of 4.33 mV sigma about the corner's own value, runs the start-up search with its own noise seed and takes the trip point at the final code. Table 2 gives the result over 1000 draws for each corner and run length.
 
-.. list-table:: Table 2. Residual offset over 1000 draws at tt
+.. list-table:: Table 2. Residual offset over 1000 draws
    :header-rows: 1
 
-   * - Run length
+   * - Corner
+     - Run length
      - Mean (mV)
      - Sigma (mV)
      - Worst (mV)
      - Beyond 1.5 mV
      - At an end code
-   * - 1
-     - -0.440
-     - 0.330
-     - -1.414
+   * - tt
+     - 1
+     - -0.406
+     - 0.285
+     - -1.129
      - 0
      - 0
-   * - 16
-     - -0.468
-     - 0.266
-     - -1.058
+   * - tt
+     - 16
+     - -0.419
+     - 0.243
+     - -0.924
+     - 0
+     - 0
+   * - ss_cold
+     - 1
+     - -0.286
+     - 0.271
+     - -1.093
+     - 0
+     - 0
+   * - ss_cold
+     - 16
+     - -0.302
+     - 0.176
+     - -0.755
+     - 0
+     - 0
+   * - ff_hot
+     - 1
+     - -0.466
+     - 0.340
+     - -1.391
+     - 0
+     - 0
+   * - ff_hot
+     - 16
+     - -0.493
+     - 0.281
+     - -1.140
      - 0
      - 0
 
-The mean lies near half a trim step below zero in both cases, because the search keeps the highest code whose count still favours a one. The transistor limit of 1.5 mV is not judged here, and the worst draw at a run of one comes within 0.09 mV of it.
+No draw lies beyond the 1.5 mV limit that the specification sets on the transistors, and no search ends at an end code. The mean lies near half a trim step below zero, because the search keeps the highest code whose count still favours a one. Runs of sixteen average the comparator's noise, so their spread is smaller than that of runs of one. The worst draw at ff_hot with runs of one comes within 0.11 mV of the limit, because the trim step is largest there (0.95 mV).
 
 3. Spectrum
 ===========
 
-The long spectrum is a coherent tone 0.5 dB below the corner's full scale (alpha times VREF, differential peak) at 10 MS/s, on one DAC mismatch draw after calibration with runs of sixteen. Table 3 gives its figures, and ``build/records/tt/spectrum.csv`` holds the spectrum for the datasheet plot.
+The long spectrum is a coherent tone 0.5 dB below the corner's full scale (alpha times VREF, differential peak) at 10 MS/s, on one DAC mismatch draw after calibration with runs of sixteen. Table 3 gives its figures, and ``build/records/CORNER/spectrum.csv`` holds the spectrum for the datasheet plot.
 
-.. list-table:: Table 3. Long spectrum at tt
+.. list-table:: Table 3. Long spectrum, 65536 points, tone at 4.9001 MHz
    :header-rows: 1
 
-   * - Points
-     - Tone (MHz)
+   * - Corner
      - SNDR (dB)
      - SFDR (dB)
      - ENOB
      - Trim code
-   * - 65536
-     - 4.9001
-     - 60.87
-     - 84.87
-     - 9.82
-     - 29
+   * - tt
+     - 61.09
+     - 83.29
+     - 9.85
+     - 32
+   * - ss_cold
+     - 60.91
+     - 84.34
+     - 9.83
+     - 32
+   * - ff_hot
+     - 60.84
+     - 85.14
+     - 9.81
+     - 33
 
 4. Linearity
 ============
 
-DNL and INL come from the code histogram of a slow ramp that passes both ends of the range by 2 LSB, 64 conversions per code, on the same mismatch draw. The end codes are dropped and the LSB is the mean width of the inner codes. Table 4 gives the worst values, and ``build/records/tt/linearity.csv`` holds both curves.
+DNL and INL come from the code histogram of a slow ramp that passes both ends of the range by 2 LSB, 64 conversions per code, on the same mismatch draw. The end codes are dropped and the LSB is the mean width of the inner codes. Table 4 gives the worst values, and ``build/records/CORNER/linearity.csv`` holds both curves.
 
-.. list-table:: Table 4. Linearity at tt
+.. list-table:: Table 4. Linearity
    :header-rows: 1
 
-   * - Worst DNL (LSB)
+   * - Corner
+     - Worst DNL (LSB)
      - Worst INL (LSB)
      - Missing codes
-   * - -0.137
-     - +0.155
+   * - tt
+     - +0.145
+     - -0.161
+     - 0
+   * - ss_cold
+     - +0.129
+     - +0.181
+     - 0
+   * - ff_hot
+     - -0.153
+     - +0.153
      - 0
 
-5. Open items
-=============
+5. What the records leave out
+=============================
 
-The records at ss_cold and ff_hot, and the typical record on block-simulation parameters, wait for model run folders that hold ``parameters.json``. They are made by naming the folders, for example ``make records RECORD_CORNERS="--run tt=FOLDER --run ss_cold=FOLDER"``.
+The model holds no capture window between the decision flip-flop and the DAC registers (design review, R16), no comparator kickback beyond what alpha takes in, and no reference settling. The DAC mismatch is one draw for each corner.

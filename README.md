@@ -18,7 +18,7 @@ calibration of a 6-bit capacitive trim DAC on the latch nodes.
 ## Results
 
 <!-- results begin -->
-The table below was written by `doc/readme_results.py` from `signoff run signoff/satvo.toml` on commit d71156f, whose verdict was OPEN, at the corners named in each row. Transistor rows come from the comparator's extraction, and a status that reads on the schematic marks a bench that also holds a schematic block (the sampling switch and the DAC, so also the whole converter, whose comparator is still the extraction). Open rows are listed with their reasons in `signoff/pending`.
+The table below was written by `doc/readme_results.py` from `signoff run signoff/satvo.toml` on commit 7cfe0bf, whose verdict was OPEN, at the corners named in each row. Transistor rows come from the comparator's extraction, and a status that reads on the schematic marks a bench that also holds a schematic block (the sampling switch and the DAC, so also the whole converter, whose comparator is still the extraction). SNDR rows are model figures, whose parameters come from block runs of the same kind at the same corner, and the flow rows come from the routed controller. Open rows are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -32,28 +32,29 @@ The table below was written by `doc/readme_results.py` from `signoff run signoff
 | calibration time from reset release | at most 1000 | 721.88 | ns | tt | 721.88 | 721.88 | met |
 | worst error of eight DC inputs after calibration, gain error divided out, typical corner | at most 2 | 1.1204 | LSB | tt | 1.1204 | 1.1204 | met on the schematic |
 | worst error of eight DC inputs after calibration, gain error divided out | at most 2 | 1.1204 | LSB | tt | 0.54632 | 1.1204 | met on the schematic |
-| gain error of the eight DC inputs (reported) | no limit | 5.2302 | % | tt | 3.6975 | 6.5682 | measured on the schematic (stretch) |
-| analog supply current at 10 MS/s, reference and logic excluded | at most 150 | 92.787 | uA | tt | 92.787 | 92.787 | met on the schematic |
-| reference charge per conversion (reported) | no limit | 1.4986 | pC | tt | 1.1668 | 1.9014 | measured on the schematic (stretch) |
-| SNDR near Nyquist on the model, parameters from block simulations at the same corner | at least 56 |  | dB |  |  |  | not measured |
-| SNDR near Nyquist on the model, stretch goal | at least 58 |  | dB |  |  |  | not measured (stretch) |
-| largest difference between model and transistor codes of the eight DC inputs | at most 1 |  | LSB |  |  |  | not measured |
+| gain error of the eight DC inputs (reported) | no limit | 5.2302 | % | tt | 3.6975 | 6.6331 | measured on the schematic (stretch) |
+| analog supply current at 10 MS/s, reference and logic excluded | at most 150 | 92.619 | uA | tt | 92.619 | 92.619 | met on the schematic |
+| reference charge per conversion (reported) | no limit | 1.4976 | pC | tt | 1.1659 | 1.9004 | measured on the schematic (stretch) |
+| SNDR near Nyquist on the model, parameters from block simulations at the same corner | at least 56 | 60.937 | dB | ff_hot | 60.937 | 61.136 | met on the schematic |
+| SNDR near Nyquist on the model, stretch goal | at least 58 | 60.937 | dB | ff_hot | 60.937 | 61.136 | met on the schematic (stretch) |
+| largest difference between model and transistor codes of the eight DC inputs | at most 1 | 1 | LSB | tt | 1 | 1 | met on the schematic |
 | failed checks of the controller's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack of the routed controller, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack of the routed controller, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| detailed-route violations of the controller | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack of the routed controller, slow and fast corners | at least 0 | 0.0151 | ns | tt | 0.0151 | 0.0151 | met |
+| worst hold slack of the routed controller, slow and fast corners | at least 0 | 0.1773 | ns | tt | 0.1773 | 0.1773 | met |
+| detailed-route violations of the controller | at most 0 | 0 |  | tt | 0 | 0 | met |
 | comparator decision time at 0.25 mV overdrive about its trip point | at most 2.5 | 2.3299 | ns | ss_cold vcm=0.8 | 2.0567 | 2.3299 | met |
 | least signed step of the trim DAC over every code | at least 0 | 0.50391 | mV | ss_cold vcm=0.8 | 0.50391 | 1.0195 | met |
 | largest trim step next to the code that the sign search finds, over the mismatch run | at most 1.25 | 0.92871 | mV | tt sample 4 | 0.81738 | 0.92871 | met |
 | offset after a trim at 0.8 V common mode measured at 1.0 V, and the reverse, larger of the two | at most 1.5 | 1.6943 | mV | tt sample 14 | 0.26855 | 1.6943 | missed |
 | largest voltage across any terminal pair, bulk included, of a 1.8 V device in the sampling switch | at most 1.98 | 1.9558 | V | ff_hot vcm=1.0 | 1.7696 | 1.9558 | met on the schematic |
-| on-resistance of the sampling switch, larger of VIN = 0.2 V and 1.6 V | at most 150 | 114.55 | ohm | ss_cold | 97.133 | 114.55 | met on the schematic |
-| MSB step over its ideal, the array's share of the top-plate capacitance | at least 0.937 | 0.94693 |  | ff_hot | 0.94693 | 0.96801 | met on the schematic |
-| equivalent time constant of the MSB step, from the UP[8] edge to 0.5 LSB | at most 0.3 | 0.16573 | ns | ss_cold | 0.096921 | 0.16573 | met on the schematic |
-| worst error of eight DC inputs after calibration over mismatch samples, offset left in, gain error divided out | at most 2 | 0.53054 | LSB | tt sample 1 | 0.53054 | 0.53054 | met on the schematic |
-| magnitude of the offset term of a gain and offset fit to the eight DC codes after calibration, over mismatch samples | at most 1 | 0.25 | LSB | tt sample 3 | 0 | 0.25 | met on the schematic |
+| on-resistance of the sampling switch, larger of VIN = 0.2 V and 1.6 V | at most 150 | 127.67 | ohm | ss_cold | 109.35 | 127.67 | met on the schematic |
+| MSB step over its ideal, the array's share of the top-plate capacitance | at least 0.937 | 0.95098 |  | ff_hot | 0.95098 | 0.97066 | met on the schematic |
+| equivalent time constant of the MSB step, from the UP[8] edge to 0.5 LSB | at most 0.3 | 0.16553 | ns | ss_cold | 0.096764 | 0.16553 | met on the schematic |
+| worst error of eight DC inputs after calibration over mismatch samples, offset left in, gain error divided out | at most 2 | 1.1204 | LSB | tt sample 3 | 0.44716 | 1.1204 | met on the schematic |
+| magnitude of the offset term of a gain and offset fit to the eight DC codes after calibration, over mismatch samples | at most 1 | 0.375 | LSB | tt sample 3 | 0 | 0.375 | met on the schematic |
 | trim code found by the controller in the converter against the calibration bench's sign search on the comparator alone, both without mismatch | at most 1 | 0 |  | tt | 0 | 0 | met on the schematic |
+| array share of the top-plate capacitance with the drawn comparator clocked as in the converter | at least 0.937 | 0.93758 |  | ff_hot | 0.93758 | 0.96489 | met on the schematic |
 <!-- results end -->
 
 ## Use
@@ -80,6 +81,7 @@ clock-to-output delays at each bridge corner are written into `benches/controlle
 `make bridge-delays`, and the flow bench fails when a fresh route moves them by more than 10 ps. Records too
 long for CI come from the behavioural model with `make records` (`doc/records.rst`). The datasheet's curves
 and its table of characteristics are drawn from a named sign-off run by `make plots` and `make datasheet`.
+CI (`.ci/run`) took 35 min 38 s on 8 cores for commit 7cfe0bf, with an empty HOME on a clean clone.
 
 ## Operation
 
@@ -125,7 +127,7 @@ images of each other, with bits 2 to 5 spread over every row.
 
 ![Comparator layout](doc/comparator_layout.png)
 
-In the CI run of commit d71156f, `signoff run signoff/comparator.toml` ended SIGNOFF PASS: no DRC error in
+In the CI run of commit 7cfe0bf, `signoff run signoff/comparator.toml` ended SIGNOFF PASS: no DRC error in
 KLayout's deck or Magic's full rules, an LVS match, and a decision time at 1 mV of at most 2.10 ns on the
 extraction (ss_cold, 0.8 V), within 3 ns at every corner and common mode.
 
