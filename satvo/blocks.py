@@ -275,6 +275,31 @@ def switch_deck(corner):
     return deck("Satvo sampling switch resistance over the input range", corner, circuit_lines("bootstrap") + control)
 
 
+def bisection(rounds, stop, read_at, sources, message):
+    """Control lines that halve the bracket lo to hi on the decision at read_at; a search stuck at an end fails."""
+    lines = ["let lo_start = lo", "let hi_start = hi", "let k = 0",
+             f"while k < {rounds}",
+             "  let mid = (lo + hi) / 2"]
+    lines += [f"  alterparam {source} = $&mid" for source in sources]
+    lines += ["  reset",
+              f"  tran 20p {stop}",
+              f"  meas tran decision find v(outp) at={read_at}",
+              "  set level = \"$&decision\"",
+              "  setplot const",
+              "  if $level > $&half",
+              "    let hi = mid",
+              "  else",
+              "    let lo = mid",
+              "  end",
+              "  let k = k + 1",
+              "end",
+              "if lo = lo_start | hi = hi_start",
+              f"  echo \"{message}\"",
+              "  quit 1",
+              "end"]
+    return lines
+
+
 def trim_deck(corner):
     """The trim bench's circuit, the trip point bisected at codes 31, 32 and 33."""
     control = [".control", "set num_threads=1", "save v(outp)"]
@@ -286,27 +311,8 @@ def trim_deck(corner):
                         f"let hi = trip32 + {max(0, code - 32) * 2.5e-3 + 0.5e-3:.4e}",
                         "let rounds = 11"]
         control += [f"alterparam code = {code}",
-                    "let lo_start = lo", "let hi_start = hi", "let k = 0",
-                    "while k < rounds",
-                    "  let mid = (lo + hi) / 2",
-                    "  alterparam vd = $&mid",
-                    "  reset",
-                    "  tran 20p 6n",
-                    "  meas tran decision find v(outp) at=6n",
-                    "  set level = \"$&decision\"",
-                    "  setplot const",
-                    "  if $level > $&half",
-                    "    let hi = mid",
-                    "  else",
-                    "    let lo = mid",
-                    "  end",
-                    "  let k = k + 1",
-                    "end",
-                    "if lo = lo_start | hi = hi_start",
-                    f"  echo \"trip search at code {code} left its bracket\"",
-                    "  quit 1",
-                    "end",
-                    f"let trip{code} = (lo + hi) / 2",
+                    *bisection("rounds", "6n", "6n", ["vd"], f"trip search at code {code} left its bracket")]
+        control += [f"let trip{code} = (lo + hi) / 2",
                     f"echo \"trip_{code} = $&trip{code}\""]
     control.append(".endc")
     return deck("Satvo comparator trip points about the mid trim code", corner, circuit_lines("trim") + control)
@@ -317,28 +323,8 @@ def delay_deck(corner, trip32, extracted):
     control = [".control", "set num_threads=1", "save v(clk) v(outp) v(outn)",
                f"let lo = {trip32 - 0.4e-3:.6e}",
                f"let hi = {trip32 + 0.4e-3:.6e}",
-               "let lo_start = lo", "let hi_start = hi", "let k = 0",
                "alterparam tlow = 6n",
-               "while k < 9",
-               "  let mid = (lo + hi) / 2",
-               "  alterparam vd = $&mid",
-               "  alterparam vpre = $&mid",
-               "  reset",
-               "  tran 20p 13.25n",
-               "  meas tran decision find v(outp) at=13.2n",
-               "  set level = \"$&decision\"",
-               "  setplot const",
-               "  if $level > $&half",
-               "    let hi = mid",
-               "  else",
-               "    let lo = mid",
-               "  end",
-               "  let k = k + 1",
-               "end",
-               "if lo = lo_start | hi = hi_start",
-               "  echo \"trip search for the decision time left its bracket\"",
-               "  quit 1",
-               "end",
+               *bisection(9, "13.25n", "13.2n", ["vd", "vpre"], "trip search for the decision time left its bracket"),
                "let trip = (lo + hi) / 2",
                "echo \"trip_delay = $&trip\"",
                "alterparam tlow = 3.025n"]
