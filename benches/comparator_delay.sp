@@ -50,29 +50,48 @@ save v(clk) v(outp) v(outn) i(vdd)
 * ------------------------------------------------------------------------------
 * Trip point at code 32
 * ------------------------------------------------------------------------------
-let lo = -40m
-let hi = 40m
-let k = 0
+* Both searches end within 2.4 uV. The first takes 5 mV either side of zero,
+* where the trip point lies without mismatch, and the second 40 mV either side
+* if the first leaves its bracket. The decision is read 6 ns into evaluation,
+* so search rounds take 20 ps steps and only the timed runs below take 10 ps.
+let lo0 = -5m
+let hi0 = 5m
+let rounds = 12
+let searching = 1
 alterparam tlow = 6n
-while k < 15
-  let mid = (lo + hi) / 2
-  alterparam vd = $&mid
-  alterparam vpre = $&mid
-  reset
-  tran 10p 13.25n
-  meas tran decision find v(outp) at=13.2n
-  set level = "$&decision"
-  setplot const
-  if $level > $&half
-    let hi = mid
-  else
-    let lo = mid
+while searching = 1
+  let lo = lo0
+  let hi = hi0
+  let k = 0
+  while k < rounds
+    let mid = (lo + hi) / 2
+    alterparam vd = $&mid
+    alterparam vpre = $&mid
+    reset
+    tran 20p 13.25n
+    meas tran decision find v(outp) at=13.2n
+    set level = "$&decision"
+    setplot const
+    if $level > $&half
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let k = k + 1
   end
-  let k = k + 1
-end
-if lo = -40m | hi = 40m
-  echo "trip search left its bracket"
-  quit 1
+  let searching = 0
+  if lo = lo0 | hi = hi0
+    if rounds = 12
+      echo "trip search left its first bracket"
+      let lo0 = -40m
+      let hi0 = 40m
+      let rounds = 15
+      let searching = 1
+    else
+      echo "trip search left its bracket"
+      quit 1
+    end
+  end
 end
 let trip = (lo + hi) / 2
 let trip_mv = trip * 1e3
