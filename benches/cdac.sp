@@ -68,7 +68,7 @@ xdac  vddd 0 vref topp topn up8 0 up6 0 up4 0 up2 0 up0 0 dn7 0 dn5 0 dn3 0 dn1 
 .control
 set num_threads=1
 save v(topp) v(topn) v(vref) v(vrefs) v(vddd) v(up8) v(up0) v(sht) i(vamp) i(vamn) i(vddd) i(vrefs)
-tran 5p 220n
+tran 10p 220n
 
 * ------------------------------------------------------------------------------
 * Top-plate capacitance of each side
