@@ -467,3 +467,58 @@ and set when cleared (a NOR in place of the nor2b) left -0.038 ns, and the stron
 -0.021 ns. The flags take no decision, so they now run on the ungated clock, tapped ahead of the leaf buffers,
 and fall about one leaf buffer earlier. The DAC register never falls at a clock edge, so its path into DN is
 declared false.
+
+54. Trim bench over its share of CI time
+========================================
+
+The trim bench bisected all 64 codes at nine points, 332 restarted evaluations and about 290 s of CPU a point
+on the extracted comparator, 43 CPU-minutes in all. It now takes every code at tt and 0.9 V only, and 40 codes
+at the other points (both sides of every carry into bits 2 to 5, of the carries into bit 1 at both ends and
+about the middle, and codes 0, 31, 32, 33 and 63). Run on the old trip points, those 27 adjacent pairs give the
+same largest and least step as all 63 at every point. From code 1 on, each search is placed from the split of
+the latch nodes as their common mode rises through 0.4 VDD, which is linear in the input within 0.1 mV of the
+trip point, so a code takes 2.0 to 2.3 evaluations in place of about 5.3. The nine points took 12.7
+CPU-minutes, every trip point within 7.6 uV and every figure within 0.0062 mV of the bisection (trim bench,
+extraction, one run of each point through ``signoff sim``).
+
+Three other readings were tried and dropped. Setting the input with ``alter`` and no reset took about a fifth
+less CPU a run, but moved the split of a run 2 uV above the trip point by the equivalent of 0.85 uV (code 32,
+tt, 0.9 V). The split read as the preamplifier's common mode crosses 0.2 VDD put its zero up to 0.85 mV from
+the trip point at ss_cold, and as the latch's crosses 0.3 VDD up to 0.18 mV at ff_hot.
+
+55. Calibration bench over its share of CI time
+===============================================
+
+A calibration sample took about 51 s of CPU (53 bisection rounds and three sign searches of 39 ns), 40
+CPU-minutes over the 48 samples. Each trip-point search keeps its old bracket and cell size but runs only the
+cell edges next to an estimate, a secant through two rounds of the growth of the latch split between the
+instants at which the faster round's split reaches 0.1 V and 0.2 V. It stops when one cell is left between a
+low and a high decision, which is the cell that the bisection ended in, so every figure and trim code is the
+same as before (12 samples at three corners, and all 16 at ss_cold). A round now sets its inputs and code with
+``alter`` and stops once the latch has regenerated, and the sign searches end at their sixth capture edge. A
+search takes about 4.2 rounds in place of 8.8, and a sample 19 s at tt and ff_hot and 22 s at ss_cold.
+The old sign searches also saved every node, because ``delete all`` clears the save list; the deck saves again
+after it.
+
+Four placements were tried and dropped: the split where the latch's common mode crosses 0.5 V, whose zero lay
+-0.65 to +0.26 mV from the trip point because the latch's own offset acts later; the growth of the split over a
+fixed 50 to 150 ps after that crossing, 32 uV off at ss_cold and 1.0 V, where regeneration is 3.7 times
+slower; a logarithmic regeneration model fitted to two rounds, off by 10 to 25 % of their spacing; and
+bisecting whenever the open cells had not halved in two rounds, which took up to 17 rounds at ss_cold.
+
+56. Decision-time bench search
+==============================
+
+The decision-time bench bisected its trip point in 15 rounds of 13.25 ns at 10 ps steps from 40 mV either side
+of zero. It now starts from 5 mV either side in 12 rounds, the same 2.4 uV resolution, and takes 20 ps steps
+in the search, whose decision is read 6 ns into evaluation. At ss_cold and 0.8 V the 20 ps search found the
+same trip point, -0.355 mV, and the same decision times, and the six runs at ss_cold and ff_hot gave the
+committed figures (2.1141 ns and 2.3419 ns at ss_cold and 0.8 V, a capture margin of 0.2845 ns). A run takes
+about 21 s of CPU in place of about 40 s.
+
+57. Step limits of the DAC and pins benches
+===========================================
+
+The DAC bench at 10 ps steps in place of 5 ps moved tau and the settling time by at most 0.04 % and alpha not
+at all at the three corners, and takes half the CPU (22 s against 42 s at ss_cold), so it takes 10 ps. The pins
+bench at 20 ps moved a pin's charge by up to 0.7 % and at 50 ps by up to 2.2 % (tt), so it keeps 10 ps.
