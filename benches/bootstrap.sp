@@ -1,6 +1,6 @@
-bootstrap: device stress and on-resistance of the sampling switch
+bootstrap: device stress of the sampling switch
 * ==============================================================================
-* bootstrap.sp : sampling switch stress and on-resistance
+* bootstrap.sp : sampling switch stress
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
@@ -9,8 +9,9 @@ bootstrap: device stress and on-resistance of the sampling switch
 * A 2.5 MHz full-scale sine peaks inside the second and fourth sampling windows.
 * SAMPLE has the 50 ps edges of the controller's output bridges, because the
 * Miller overshoot of the SAMPLE buffer sets the worst stress.
-* The on-resistance runs hold SAMPLE high, park VINP at one level and pull
-* 100 uA from the output.
+* The on-resistance runs of the switch and model benches take this circuit with
+* ron_mode set: SAMPLE held high, VINP parked at one level and 100 uA pulled
+* from the output.
 
 .param fin      = 2.5e6
 .param amp      = 0.6
@@ -98,36 +99,5 @@ echo "turn_on_ns = $&turn_on_ns"
 meas tran charge_c integ i(vddb) from=100n to=500n
 let supply_ua = -charge_c / 400n / 2 * 1e6
 echo "supply_ua = $&supply_ua"
-
-* ------------------------------------------------------------------------------
-* On-resistance at both ends of the input range
-* ------------------------------------------------------------------------------
-* The switch only settles here, so steps may grow to 100 ps.
-
-alterparam ron_mode = 1
-alterparam level = 0.2
-reset
-tran 10p 130n 0 100p
-let drop = v(inp) - v(outp)
-meas tran drop0 find drop at=108n
-meas tran drop1 find drop at=128n
-let ron_low_ohm = (drop1 - drop0) / 100u
-echo "ron_low_ohm = $&ron_low_ohm"
-set ron_low = $&ron_low_ohm
-
-alterparam level = 1.6
-reset
-tran 10p 130n 0 100p
-let drop = v(inp) - v(outp)
-meas tran drop0 find drop at=108n
-meas tran drop1 find drop at=128n
-let ron_high_ohm = (drop1 - drop0) / 100u
-echo "ron_high_ohm = $&ron_high_ohm"
-
-* Each tran makes a new plot, so the first figure comes back from a variable
-let ron_low_ohm = $ron_low
-
-let ron_ohm = (ron_low_ohm + ron_high_ohm + abs(ron_low_ohm - ron_high_ohm)) / 2
-echo "ron_ohm = $&ron_ohm"
 .endc
 .end

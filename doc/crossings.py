@@ -14,16 +14,16 @@ CONFIG = "signoff/satvo.toml"
 RECORD = Path("doc/crossings.rst")
 
 # name, base corner, settings over the base corner, benches
-BLOCKS = ["comparator_delay", "trim", "bootstrap", "cdac", "model"]
+BLOCKS = ["comparator_delay", "trim", "bootstrap", "switch", "cdac", "model"]
 CROSSINGS = [
     ("ss, 85 C, 1.7 V",        "ss_cold", ["temp=85", "vdd=1.7"],  BLOCKS),
     ("ff, -40 C, 1.9 V",       "ff_hot",  ["temp=-40", "vdd=1.9"], BLOCKS),
     ("ff, 85 C, 1.7 V",        "ff_hot",  ["temp=85", "vdd=1.7"],  BLOCKS),
     ("tt, -40 C, 1.7 V",       "tt",      ["temp=-40", "vdd=1.7"], BLOCKS),
     ("ss transistors with low resistors and capacitors, -40 C, 1.7 V",
-                               "ss_cold_passive_low",  [],         ["bootstrap", "cdac", "model"]),
+                               "ss_cold_passive_low",  [],         ["bootstrap", "switch", "cdac", "model"]),
     ("ff transistors with high resistors and capacitors, 85 C, 1.9 V",
-                               "ff_hot_passive_high",  [],         ["bootstrap", "cdac", "model"]),
+                               "ff_hot_passive_high",  [],         ["bootstrap", "switch", "cdac", "model"]),
     ("tt, common mode 0.8 V",  "tt",      ["vcm=0.8"],             ["converter"]),
     ("tt, common mode 1.0 V",  "tt",      ["vcm=1.0"],             ["converter"]),
 ]

@@ -22,6 +22,7 @@ SOURCES = {
     "trim":             "extracted",
     "calibration":      "extracted",
     "bootstrap":        "schematic",
+    "switch":           "schematic",
     "cdac":             "schematic",
     "converter":        "extracted comparator, schematic switches and DAC",
     "pins":             "extracted comparator, schematic switches and DAC",

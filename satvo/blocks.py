@@ -294,11 +294,14 @@ def alpha_deck(corner, weights, units, bridge):
     return deck("Satvo top-plate share of the DAC with its real loads", corner, body), inputs
 
 
-def switch_deck(corner):
-    """The bootstrap bench's circuit, its switch held on at each input level with a test current."""
+def switch_deck(corner, levels=RON_LEVELS):
+    """The bootstrap bench's circuit, its switch held on at each input level with a test current.
+
+    The switch only settles here, so steps may grow to 100 ps.
+    """
     control = [".control", "set num_threads=1", "save v(inp) v(outp)"]
-    for index, level in enumerate(RON_LEVELS):
-        control += ["alterparam ron_mode = 1", f"alterparam level = {level}", "reset", "tran 0.2n 130n",
+    for index, level in enumerate(levels):
+        control += ["alterparam ron_mode = 1", f"alterparam level = {level}", "reset", "tran 10p 130n 0 100p",
                     "let drop = v(inp) - v(outp)",
                     f"meas tran drop{index}_0 find drop at=108n",
                     f"meas tran drop{index}_1 find drop at=128n",
@@ -407,12 +410,12 @@ def read_alpha(text, weights, vref, inputs, units):
     return alpha(residues, weights, vref, inputs, units), unit_cap
 
 
-def read_switch(text):
+def read_switch(text, levels=RON_LEVELS):
     """(input volts, ohms) of the sampling switch at each level, from the drop that the test current adds."""
-    names = [f"drop{index}_{end}" for index in range(len(RON_LEVELS)) for end in range(2)]
+    names = [f"drop{index}_{end}" for index in range(len(levels)) for end in range(2)]
     values = spice.read_values(text, names)
     table = tuple((level, (values[f"drop{index}_1"] - values[f"drop{index}_0"]) / RON_CURRENT)
-                  for index, level in enumerate(RON_LEVELS))
+                  for index, level in enumerate(levels))
     if not all(0 < ohms < 10e3 for _, ohms in table):
         raise spice.SimulationError(f"switch resistance {table} is not that of a closed switch")
     return table
