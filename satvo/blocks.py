@@ -24,6 +24,9 @@ FRAME         = 10                       # cycles of each sampled input
 PRECHARGE     = 4                        # cycles before the first sample
 READ          = 3.0e-9                   # from a rising edge to the top-plate read, just before the comparator evaluates
 TRIM_CODES    = (31, 32, 33)
+TRIP_GUESS    = -0.9e-3                  # trip point at code 32, -0.41 to -1.06 mV over tt, ss_cold and ff_hot
+STEP_GUESS    = 0.8e-3                   # trim step next to code 32, 0.57 to 0.95 mV
+DELAY_GUESS   = 0.06e-3                  # decision time bench's trip above trip32, 43 to 81 uV
 
 MIM     = re.compile(r"^\s*x\S+\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\b(.*)$", re.IGNORECASE)
 SETTING = re.compile(r"(\w+)\s*=\s*(\S+)")
@@ -240,7 +243,9 @@ def alpha_deck(corner, weights, units, bridge):
             for moment, cycle in (("before", SAMPLE_CYCLES), ("after", SAMPLE_CYCLES + 1)):
                 at = clock_edge(first + cycle) + READ
                 measures.append(f"meas tran {moment}_{pair}_{half} find residue at={at:.6e}")
-    stop = clock_edge(2 * len(ALPHA_STEPS) * FRAME + PRECHARGE)
+
+    # the run ends at the last read
+    stop = clock_edge((2 * len(ALPHA_STEPS) - 1) * FRAME + PRECHARGE + SAMPLE_CYCLES + 1) + READ + EDGE
 
     def pwl(points):
         return " ".join(f"{time * 1e9:.4f}n {volts:.6f}" for time, volts in points)
@@ -307,44 +312,97 @@ def switch_deck(corner):
     return deck("Satvo sampling switch resistance over the input range", corner, circuit_lines("bootstrap") + control)
 
 
-def bisection(rounds, stop, read_at, sources, message):
-    """Control lines that halve the bracket lo to hi on the decision at read_at; a search stuck at an end fails."""
-    lines = ["let lo_start = lo", "let hi_start = hi", "let k = 0",
-             f"while k < {rounds}",
-             "  let mid = (lo + hi) / 2"]
-    lines += [f"  alterparam {source} = $&mid" for source in sources]
-    lines += ["  reset",
-              f"  tran 20p {stop}",
-              f"  meas tran decision find v(outp) at={read_at}",
-              "  set level = \"$&decision\"",
-              "  setplot const",
-              "  if $level > $&half",
-              "    let hi = mid",
-              "  else",
-              "    let lo = mid",
+def narrowed(lo, hi, rounds, guess, depth):
+    """A bracket inside lo to hi that a search of the same resolution starts from, depth - 1 rounds shorter.
+
+    Its centre is the grid point of that depth nearest to guess, and its half-width the bracket width at that
+    depth, so every input it evaluates is one that the search from lo to hi evaluates, and both end alike.
+    """
+    width = (hi - lo) / 2 ** depth
+    index = min(max(round((guess - lo) / width), 1), 2 ** depth - 1)
+    return round(lo + (index - 1) * width, 12), round(lo + (index + 1) * width, 12), rounds - depth + 1
+
+
+def bisection(first, wide, stop, read_at, sources, message):
+    """Control lines that halve a bracket on the decision at read_at, each bracket given as (lo, hi, rounds).
+
+    The search starts from first, a bracket that narrowed gives from wide. A search that ends at an edge of it
+    runs again from wide, and one that ends at an edge of wide fails.
+    """
+    lines = [f"let lo_start = {first[0]}", f"let hi_start = {first[1]}", f"let rounds = {first[2]}",
+             "let widened = 0",
+             "let searching = 1",
+             "while searching = 1",
+             "  let lo = lo_start",
+             "  let hi = hi_start",
+             "  let k = 0",
+             "  while k < rounds",
+             "    let mid = (lo + hi) / 2"]
+    lines += [f"    alterparam {source} = $&mid" for source in sources]
+    lines += ["    reset",
+              f"    tran 20p {stop}",
+              f"    meas tran decision find v(outp) at={read_at}",
+              "    set level = \"$&decision\"",
+              "    setplot const",
+              "    if $level > $&half",
+              "      let hi = mid",
+              "    else",
+              "      let lo = mid",
+              "    end",
+              "    let k = k + 1",
               "  end",
-              "  let k = k + 1",
-              "end",
-              "if lo = lo_start | hi = hi_start",
-              f"  echo \"{message}\"",
-              "  quit 1",
+              "  let searching = 0",
+              "  if lo = lo_start | hi = hi_start",
+              "    if widened = 1",
+              f"      echo \"{message}\"",
+              "      quit 1",
+              "    end",
+              "    echo \"search left its first bracket, widened\"",
+              f"    let lo_start = {wide[0]}",
+              f"    let hi_start = {wide[1]}",
+              f"    let rounds = {wide[2]}",
+              "    let widened = 1",
+              "    let searching = 1",
+              "  end",
               "end"]
     return lines
 
 
+def expressions(bracket, base=""):
+    """A bracket of numbers, or of offsets from base, as ngspice expressions."""
+    lo, hi, rounds = bracket
+    return (f"{base} + {lo:.6e}", f"{base} + {hi:.6e}", rounds) if base else (f"{lo:.6e}", f"{hi:.6e}", rounds)
+
+
 def trim_deck(corner):
-    """The trim bench's circuit, the trip point bisected at codes 31, 32 and 33."""
+    """The trim bench's circuit, the trip point bisected at codes 32, 31 and 33.
+
+    Code 32 searches -30 to 30 mV in 14 rounds and codes 31 and 33 a 3.5 mV bracket about trip32 in 11, each
+    from a narrower first bracket. That of code 33 is placed on trip32 plus the step that code 31 gave.
+    """
     control = [".control", "set num_threads=1", "save v(outp)"]
+    wide = {32: (-30e-3, 30e-3, 14), 31: (-3.0e-3, 0.5e-3, 11), 33: (-0.5e-3, 3.0e-3, 11)}
+    first = {32: expressions(narrowed(*wide[32], TRIP_GUESS, 6)),
+             31: expressions(narrowed(*wide[31], -STEP_GUESS, 3), "trip32")}
+
+    # code 33 from the step below code 32, on its grid at depth 5
+    lo, hi, rounds = wide[33]
+    width = (hi - lo) / 2 ** 5
+    first[33] = (f"trip32 + centre - {width:.6e}", f"trip32 + centre + {width:.6e}", rounds - 4)
+    placement = [f"let centre = {lo:.6e} + {width:.6e} * floor((trip32 - trip31 - {lo:.6e}) / {width:.6e} + 0.5)",
+                 f"if centre < {lo + width:.6e}",
+                 f"  let centre = {lo + width:.6e}",
+                 "end",
+                 f"if centre > {hi - width:.6e}",
+                 f"  let centre = {hi - width:.6e}",
+                 "end"]
+
     for code in (32, 31, 33):
-        if code == 32:
-            control += ["let lo = -30m", "let hi = 30m", "let rounds = 14"]
-        else:
-            control += [f"let lo = trip32 + {min(0, code - 32) * 2.5e-3 - 0.5e-3:.4e}",
-                        f"let hi = trip32 + {max(0, code - 32) * 2.5e-3 + 0.5e-3:.4e}",
-                        "let rounds = 11"]
+        control += placement if code == 33 else []
         control += [f"alterparam code = {code}",
-                    *bisection("rounds", "5.1n", "5.1n", ["vd"], f"trip search at code {code} left its bracket")]
-        control += [f"let trip{code} = (lo + hi) / 2",
+                    *bisection(first[code], expressions(wide[code], "" if code == 32 else "trip32"), "5.1n", "5.1n", ["vd"],
+                               f"trip search at code {code} left its bracket"),
+                    f"let trip{code} = (lo + hi) / 2",
                     f"echo \"trip_{code} = $&trip{code}\""]
     control.append(".endc")
     return deck("Satvo comparator trip points about the mid trim code", corner, circuit_lines("trim") + control)
@@ -352,11 +410,12 @@ def trim_deck(corner):
 
 def delay_deck(corner, trip32, extracted):
     """The decision time bench's circuit, its trip point bisected near the one given, then the four overdrives."""
+    wide = (trip32 - 0.4e-3, trip32 + 0.4e-3, 9)
+    first = narrowed(*wide, trip32 + DELAY_GUESS, 3)
     control = [".control", "set num_threads=1", "save v(clk) v(outp) v(outn)",
-               f"let lo = {trip32 - 0.4e-3:.6e}",
-               f"let hi = {trip32 + 0.4e-3:.6e}",
                "alterparam tlow = 6n",
-               *bisection(9, "13.25n", "13.2n", ["vd", "vpre"], "trip search for the decision time left its bracket"),
+               *bisection(expressions(first), expressions(wide), "13.25n", "13.2n", ["vd", "vpre"],
+                          "trip search for the decision time left its bracket"),
                "let trip = (lo + hi) / 2",
                "echo \"trip_delay = $&trip\"",
                "alterparam tlow = 3.025n"]
@@ -441,8 +500,12 @@ def read_delay(text):
 # Parameters
 # ------------------------------------------------------------------------------
 
-def measure(header, netlist, folder, process, vdd, vref, vcm, temperature):
-    """Run the block simulations at one corner; the model's parameters and the figures behind them."""
+def measure(header, netlist, folder, process, vdd, vref, vcm, temperature, noise=True):
+    """Run the block simulations at one corner; the model's parameters and the figures behind them.
+
+    Without noise the noise run is left out and the parameters carry no comparator noise, for a model that
+    converts without it.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     corner = (header, netlist, vdd, vref, vcm)
@@ -461,12 +524,12 @@ def measure(header, netlist, folder, process, vdd, vref, vcm, temperature):
     shares, unit_cap = read_alpha(spice.run(text, folder, "alpha"), weights, vref, inputs, units)
     ron = read_switch(spice.run(switch_deck(corner), folder, "switch"))
     trip32, trim_step = read_trim(spice.run(trim_deck(corner), folder, "trim"))
-    noise = read_noise(spice.run(noise_deck(corner, extracted), folder, "noise"))
+    comparator_noise = read_noise(spice.run(noise_deck(corner, extracted), folder, "noise")) if noise else 0.0
     decision_1mv, decision_quarter = read_delay(spice.run(delay_deck(corner, trip32, extracted), folder, "delay"))
 
     capture_dac, capture_decision = capture_windows(routed)
     parameters = Parameters(vref=vref, temperature=temperature, weights=weights, units=units, unit_cap=unit_cap,
-                            alpha=shares[-1], switch_ron=ron, trip32=trip32, trim_step=trim_step, noise=noise,
+                            alpha=shares[-1], switch_ron=ron, trip32=trip32, trim_step=trim_step, noise=comparator_noise,
                             decision_1mv=decision_1mv, regeneration=regeneration(decision_1mv, decision_quarter),
                             capture_dac=capture_dac, capture_decision=capture_decision,
                             common_mode=vcm)

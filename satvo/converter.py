@@ -15,8 +15,8 @@ BITS       = 10
 TRIM       = 6
 RELEASE    = 2                   # clock cycles of reset before its release at a falling edge
 CAL        = 26                  # rising edges from release to cal_done with runs of one
-SETTLE     = 1                   # conversions dropped after calibration
-STEP       = 10e-12
+SETTLE     = 1                   # conversions dropped after calibration, so the rest run in steady state
+STEP       = 20e-12              # 30 ps met a time reversal in d_cosim at ss_cold
 UP         = " ".join(f"up{bit}" for bit in reversed(range(9)))
 DN         = " ".join(f"dn{bit}" for bit in reversed(range(9)))
 TRIMS      = " ".join(f"trim{bit}" for bit in reversed(range(TRIM)))
@@ -176,10 +176,10 @@ def main():
         values["trim_code_error"] = abs(values["trim_code"] - reference)
 
         temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-        parameters, _ = blocks.measure(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder / "blocks",
-                                       os.environ["SIGNOFF_PROCESS"], vdd, vref, vcm, temperature)
         # Transient simulation is noiseless, so the model converts without comparator or kT/C noise, which
-        # would otherwise move its sign search or a code by one in some seeds.
+        # would otherwise move its sign search or a code by one in some seeds, and the noise run is left out.
+        parameters, _ = blocks.measure(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder / "blocks",
+                                       os.environ["SIGNOFF_PROCESS"], vdd, vref, vcm, temperature, noise=False)
         model_codes, model_trim = model.convert(parameters, inputs, MODEL_SEED, runlen=1, noise=False)
         values["model_error_lsb"] = dc.model_error(codes, list(model_codes))
         values["model_trim_code"] = model_trim

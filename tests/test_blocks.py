@@ -239,6 +239,86 @@ def test_reused_benches_keep_their_circuit_and_lose_their_control():
     assert any(line.startswith("xdut ") for line in lines)
 
 
+def halved(lo, hi, rounds, trip):
+    """Inputs that a bisection evaluates and the bracket it ends at."""
+    inputs = []
+    for _ in range(rounds):
+        mid = (lo + hi) / 2
+        inputs.append(mid)
+        lo, hi = (lo, mid) if mid > trip else (mid, hi)
+    return inputs, (lo, hi)
+
+
+@pytest.mark.parametrize("trip", [-1.8e-3, -1.2e-3, -0.9375e-3 + 1e-9, -0.41e-3, -0.05e-3])
+def test_narrowed_search_ends_as_the_wide_one(trip):
+    wide = (-30e-3, 30e-3, 14)
+    first = blocks.narrowed(*wide, blocks.TRIP_GUESS, 6)
+    assert first[2] == 9
+    inputs, end = halved(*first, trip)
+    wide_inputs, wide_end = halved(*wide, trip)
+    assert end == pytest.approx(wide_end, abs=1e-15)
+    assert all(any(abs(value - other) < 1e-15 for other in wide_inputs) for value in inputs)
+
+
+def test_narrowed_bracket_stays_inside_the_wide_one():
+    for guess in (-1.0, -3.1e-3, 0.6e-3, 1.0):
+        lo, hi, rounds = blocks.narrowed(-3.0e-3, 0.5e-3, 11, guess, 3)
+        assert -3.0e-3 <= lo < hi <= 0.5e-3
+        assert hi - lo == pytest.approx(3.5e-3 / 4) and rounds == 9
+
+
+def test_searches_start_narrow_and_widen_once():
+    corner = ("header.spice", "cells.spice", 1.8, 1.2, 0.9)
+    trim = blocks.trim_deck(corner)
+    assert "let lo_start = -1.875000e-03" in trim and "let lo_start = -3.000000e-02" in trim
+    assert trim.count("let widened = 1") == 3 and trim.count("quit 1") == 3
+    assert "trip32 - trip31" in trim.split("alterparam code = 33")[0].split("alterparam code = 31")[1]
+    delay = blocks.delay_deck(corner, -0.6e-3, extracted=False)
+    assert "let lo_start = -6.000000e-04" in delay and "let hi_start = -4.000000e-04" in delay
+    assert "let rounds = 7" in delay and "let rounds = 9" in delay
+
+
+def test_alpha_run_ends_at_its_last_read():
+    corner = ("header.spice", "cells.spice", 1.8, 1.2, 0.9)
+    text, _ = blocks.alpha_deck(corner, BINARY, 512, {"registered_rise": 0.9, "registered_fall": 0.9})
+    reads = [float(line.split("at=")[1]) for line in text.splitlines() if "find residue at=" in line]
+    stop = float(next(line for line in text.splitlines() if line.startswith("tran ")).split()[2])
+    assert 0 < stop - max(reads) <= 0.1e-9
+
+
+def printed_runs(weights, units):
+    """ngspice output of each block run, with alpha 0.95, as spice.run would return it."""
+    lines = []
+    for pair, bits in enumerate(blocks.ALPHA_STEPS):
+        vin = VREF * sum(weights[bit] for bit in bits) / units
+        for half, sign in enumerate((1, -1)):
+            lines += [f"before_{pair}_{half} = {sign * vin:.6e}", f"after_{pair}_{half} = {sign * 0.05 * vin:.6e}"]
+    alpha = "\n".join(lines + ["unit_charge = -1.3e-12"])
+    switch = "\n".join(f"drop{index}_{end} = {end * 0.008:.4e}" for index in range(len(blocks.RON_LEVELS)) for end in range(2))
+    trim = "trip_31 = -1.45e-3\ntrip_32 = -0.64e-3\ntrip_33 = 0.19e-3"
+    delay = "\n".join(f"delay_{name}_{sign}_{side} = {time:.4e}" for name, time in (("1mv", 1.38e-9), ("250uv", 1.44e-9))
+                      for sign in ("high", "low") for side in ("p", "n"))
+    return {"alpha": alpha, "switch": switch, "trim": trim, "noise": "noise_mv = 0.163", "delay": delay}
+
+
+@pytest.mark.parametrize("noise", [True, False])
+def test_noise_run_is_left_out_when_asked(tmp_path, monkeypatch, noise):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST + ".subckt comparator VDD VSS\nX0 a b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n")
+    runs = printed_runs(blocks.bit_weights(NETLIST), blocks.array_units(NETLIST))
+    names = []
+
+    def run(deck, folder, name):
+        names.append(name)
+        return runs[name]
+
+    monkeypatch.setattr(blocks.spice, "run", run)
+    parameters, _ = blocks.measure("header.spice", netlist, tmp_path / "blocks", "tt", 1.8, VREF, 0.9, 300.15, noise=noise)
+    assert names == ["alpha", "switch", "trim"] + ["noise"] * noise + ["delay"]
+    assert parameters.noise == pytest.approx(0.163e-3 if noise else 0.0)
+    assert parameters.alpha == pytest.approx(0.95)
+
+
 # ------------------------------------------------------------------------------
 # Capture windows from the routed delays
 # ------------------------------------------------------------------------------
