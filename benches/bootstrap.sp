@@ -6,7 +6,8 @@ bootstrap: device stress of the sampling switch
 * ------------------------------------------------------------------------------
 * Stimulus
 * ------------------------------------------------------------------------------
-* A 2.5 MHz full-scale sine peaks inside the second and fourth sampling windows.
+* A 2.5 MHz full-scale sine peaks inside the first and third sampling windows
+* (100 ns and 300 ns), and the run ends 19 ns after the third one closes.
 * SAMPLE has the 50 ps edges of the controller's output bridges, because the
 * Miller overshoot of the SAMPLE buffer sets the worst stress.
 * The on-resistance runs of the switch and model benches take this circuit with
@@ -52,10 +53,10 @@ set num_threads=1
 save v(smp) v(inp) v(outp) v(xp.sampleb) v(xp.samplet) v(xp.hold) v(xp.gate) v(xn.sampleb) v(xn.samplet) v(xn.hold) v(xn.gate) v(vddb) i(vddb)
 
 * ------------------------------------------------------------------------------
-* Stress over four conversions
+* Stress over three conversions
 * ------------------------------------------------------------------------------
 
-tran 10p 500n
+tran 10p 340n
 
 * Terminal pairs of the 1.8 V devices (the three SAMPLE inverters), both sides
 let stress = vector(22)
@@ -84,7 +85,7 @@ let stress[21] = vecmax(abs(v(xn.hold)))
 let worst = vecmax(stress)
 echo "worst_stress_v = $&worst"
 
-meas tran gate_max_v max v(xp.gate) from=90n to=500n
+meas tran gate_max_v max v(xp.gate) from=90n to=340n
 
 * Turn-on: SAMPLE edge to 90 % of the boosted gate-source voltage, second window
 meas tran vdd_pin find v(vddb) at=1n
@@ -96,8 +97,8 @@ let boost_level = boost / boost_end
 meas tran boosted when boost_level=0.9 rise=1 from=190n to=215n
 let turn_on_ns = (boosted - sample_edge) * 1e9
 echo "turn_on_ns = $&turn_on_ns"
-meas tran charge_c integ i(vddb) from=100n to=500n
-let supply_ua = -charge_c / 400n / 2 * 1e6
+meas tran charge_c integ i(vddb) from=100n to=300n
+let supply_ua = -charge_c / 200n / 2 * 1e6
 echo "supply_ua = $&supply_ua"
 .endc
 .end

@@ -111,6 +111,7 @@ while pass < 3
       alter vt0 dc = $&value
       let edge = edge + 6.25n
       delete all
+      save v(outp)
       stop when time > $&edge
       resume
     end
