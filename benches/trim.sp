@@ -12,10 +12,11 @@ comparator trim DAC step and range
 * clock falls at 0.1 ns because the operating point is already the settled reset.
 .param    code = 32
 .param    vd   = 0
-.csparam  half     = {vdd/2}
-.csparam  supply   = {vdd}
-.csparam  common   = {vcm}
-.csparam  crossing = {0.4*vdd}
+.csparam  half       = {vdd/2}
+.csparam  supply     = {vdd}
+.csparam  common     = {vcm}
+.csparam  crossing   = {0.4*vdd}
+.csparam  full_swing = {0.9*vdd}
 
 vdd   vdd   0  {vdd}
 vinp  sinp  0  {vcm+vd/2}
@@ -182,10 +183,16 @@ while i < length(codes)
 * preset that marks a missed crossing
     let latch_split = 10
     reset
+* The run stops once the latch has regenerated, which a one shows on outp and
+* a zero on xn, and the decision is the last point of outp.
+    delete all
+    save v(outp) v(xdut.x2.xp) v(xdut.x2.xn)
+    stop when v(outp) > $&full_swing
+    stop when v(xdut.x2.xn) > $&full_swing
     tran 20p 5.1n
     let middle = (v(xdut.x2.xp) + v(xdut.x2.xn)) / 2
     let split = v(xdut.x2.xp) - v(xdut.x2.xn)
-    meas tran decision find v(outp) at=5.1n
+    let decision = v(outp)[length(v(outp)) - 1]
     meas tran latch_split find split when middle=$&crossing rise=1
     set level = "$&decision"
     set seen = "$&latch_split"

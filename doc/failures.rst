@@ -522,3 +522,6 @@ about 21 s of CPU in place of about 40 s.
 The DAC bench at 10 ps steps in place of 5 ps moved tau and the settling time by at most 0.04 % and alpha not
 at all at the three corners, and takes half the CPU (22 s against 42 s at ss_cold), so it takes 10 ps. The pins
 bench at 20 ps moved a pin's charge by up to 0.7 % and at 50 ps by up to 2.2 % (tt), so it keeps 10 ps.
+Each evaluation now stops once the latch has regenerated (outp above 0.9 VDD for a one, the latch node xn
+above 0.9 VDD for a zero), and its decision is the last point of outp. Every trip point at tt 0.9 V, ss_cold
+0.8 V and ff_hot 1.0 V was the same as with the full 5.1 ns, and the nine points took 6.9 CPU-minutes.
