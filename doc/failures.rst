@@ -481,6 +481,10 @@ trip point, so a code takes 2.0 to 2.3 evaluations in place of about 5.3. The ni
 CPU-minutes, every trip point within 7.6 uV and every figure within 0.0062 mV of the bisection (trim bench,
 extraction, one run of each point through ``signoff sim``).
 
+Each evaluation now stops once the latch has regenerated (outp above 0.9 VDD for a one, the latch node xn
+above 0.9 VDD for a zero), and its decision is the last point of outp. Every trip point at tt 0.9 V, ss_cold
+0.8 V and ff_hot 1.0 V was the same as with the full 5.1 ns, and the nine points took 6.9 CPU-minutes.
+
 Three other readings were tried and dropped. Setting the input with ``alter`` and no reset took about a fifth
 less CPU a run, but moved the split of a run 2 uV above the trip point by the equivalent of 0.85 uV (code 32,
 tt, 0.9 V). The split read as the preamplifier's common mode crosses 0.2 VDD put its zero up to 0.85 mV from
@@ -522,6 +526,3 @@ about 21 s of CPU in place of about 40 s.
 The DAC bench at 10 ps steps in place of 5 ps moved tau and the settling time by at most 0.04 % and alpha not
 at all at the three corners, and takes half the CPU (22 s against 42 s at ss_cold), so it takes 10 ps. The pins
 bench at 20 ps moved a pin's charge by up to 0.7 % and at 50 ps by up to 2.2 % (tt), so it keeps 10 ps.
-Each evaluation now stops once the latch has regenerated (outp above 0.9 VDD for a one, the latch node xn
-above 0.9 VDD for a zero), and its decision is the last point of outp. Every trip point at tt 0.9 V, ss_cold
-0.8 V and ff_hot 1.0 V was the same as with the full 5.1 ns, and the nine points took 6.9 CPU-minutes.
