@@ -16,7 +16,7 @@ BITS          = 9
 RON_LEVELS    = (0.2, 0.55, 0.9, 1.25, 1.6)
 RON_CURRENT   = 100e-6
 UNIT_COUNT    = 512
-ALPHA_STEPS   = ((8,), (8, 7, 6))        # bits switched against an input of their own ideal weight
+ALPHA_STEPS   = ((8, 7, 6),)             # bits switched against an input of their own ideal weight
 PERIOD        = 6.25e-9
 EDGE          = 50e-12
 SAMPLE_CYCLES = 5
@@ -536,4 +536,4 @@ def measure(header, netlist, folder, process, vdd, vref, vcm, temperature, noise
                             decision_1mv=decision_1mv, regeneration=regeneration(decision_1mv, decision_quarter),
                             capture_dac=capture_dac, capture_decision=capture_decision,
                             common_mode=vcm)
-    return parameters, {"alpha_msb": shares[0], "decision_250uv": decision_quarter}
+    return parameters, {"decision_250uv": decision_quarter}

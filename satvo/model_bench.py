@@ -13,7 +13,7 @@ SEED = 1
 
 def report(parameters, figures):
     """The parameters as printed, in the units of the datasheet."""
-    lines = [("alpha", parameters.alpha), ("alpha_msb", figures["alpha_msb"])]
+    lines = [("alpha", parameters.alpha)]
     lines += [(f"weight{bit}", weight) for bit, weight in enumerate(parameters.weights)]
     lines += [("unit_cap_ff", parameters.unit_cap * 1e15)]
     lines += [(f"switch_ron_{round(volts * 1000)}mv_ohm", ohms) for volts, ohms in parameters.switch_ron]

@@ -105,8 +105,8 @@ def inputs():
 
 
 def test_alpha_known_answer_whatever_the_read_scale_and_offset():
-    assert blocks.alpha(residues(0.95), BINARY, VREF, inputs(), 512) == pytest.approx([0.95, 0.95], abs=1e-12)
-    assert blocks.alpha(residues(0.95, scale=0.5), BINARY, VREF, inputs(), 512) == pytest.approx([0.95, 0.95], abs=1e-12)
+    assert blocks.alpha(residues(0.95), BINARY, VREF, inputs(), 512) == pytest.approx([0.95], abs=1e-12)
+    assert blocks.alpha(residues(0.95, scale=0.5), BINARY, VREF, inputs(), 512) == pytest.approx([0.95], abs=1e-12)
 
 
 def test_alpha_of_a_weight_read_at_half_is_refused():
@@ -134,11 +134,11 @@ def printed_alpha(share, unit_charge=-1.3542e-12, drop=None):
 
 def test_alpha_and_unit_read_from_printed_values():
     shares, unit = blocks.read_alpha(printed_alpha(0.962), BINARY, VREF, inputs(), 512)
-    assert shares == pytest.approx([0.962, 0.962], abs=1e-6)
+    assert shares == pytest.approx([0.962], abs=1e-6)
     assert unit == pytest.approx(2.645e-15, rel=1e-3)
 
 
-@pytest.mark.parametrize("text", [printed_alpha(0.962, drop="after_1_0"), printed_alpha(0.962, unit_charge=1.3542e-12),
+@pytest.mark.parametrize("text", [printed_alpha(0.962, drop="after_0_1"), printed_alpha(0.962, unit_charge=1.3542e-12),
                                   printed_alpha(0.962).replace("-", "x", 1), ""])
 def test_missing_or_garbled_alpha_run_raises(text):
     with pytest.raises(SimulationError):

@@ -13,7 +13,7 @@ TYPICAL = Parameters(vref=1.2, temperature=300.15, weights=(1, 2, 4, 8, 16, 32, 
                      alpha=0.95, switch_ron=((0.2, 70.0), (0.9, 83.7), (1.6, 101.9)), trip32=-0.676e-3,
                      trim_step=0.818e-3, noise=0.163e-3, decision_1mv=1.375e-9, regeneration=44.8e-12,
                      capture_dac=2.61e-9, capture_decision=2.52e-9)
-FIGURES = {"alpha_msb": 0.9517, "decision_250uv": 1.4375e-9}
+FIGURES = {"decision_250uv": 1.4375e-9}
 
 
 def test_parameters_are_printed_in_datasheet_units():
