@@ -69,8 +69,12 @@ let levels[0] = centre
 let levels[1] = 0.8
 let levels[2] = 1.0
 let found = vector(3)
+let passes = 3
+if stop_at_code = 1
+  let passes = 1
+end
 let pass = 0
-while pass < 3
+while pass < passes
   let common_now = levels[pass]
   alterparam common = $&common_now
   alterparam vd = 0
@@ -121,15 +125,15 @@ while pass < 3
   let pass = pass + 1
 end
 let final = found[0]
-let found_low = found[1]
-let found_high = found[2]
 echo "trim_code = $&final"
-echo "codes found at 0.8 V and 1.0 V: $&found_low, $&found_high"
 
-* The converter bench takes the code alone.
+* The converter bench takes the code at the corner's common mode alone.
 if stop_at_code = 1
   quit 0
 end
+let found_low = found[1]
+let found_high = found[2]
+echo "codes found at 0.8 V and 1.0 V: $&found_low, $&found_high"
 
 * ------------------------------------------------------------------------------
 * Trip points on a grid of the bench's resolution

@@ -112,5 +112,9 @@ def test_calibration_deck_takes_the_corner_last():
 def test_calibration_deck_stops_after_the_sign_search():
     text = converter.calibration_deck("header.spice", "cells.spice", 1.7, 0.8, 1.2)
     assert ".param    code_only = 0" in text
-    stop = text.index("if stop_at_code = 1")
+    stop = text.index("if stop_at_code = 1\n  quit 0")
     assert text.index('echo "trim_code = $&final"') < stop < text.index("alterparam tlow = 6n")
+
+    # one sign search, at the corner's common mode, when the code alone is asked for
+    passes = text.index("if stop_at_code = 1\n  let passes = 1")
+    assert passes < text.index("while pass < passes") < stop
