@@ -526,3 +526,59 @@ about 21 s of CPU in place of about 40 s.
 The DAC bench at 10 ps steps in place of 5 ps moved tau and the settling time by at most 0.04 % and alpha not
 at all at the three corners, and takes half the CPU (22 s against 42 s at ss_cold), so it takes 10 ps. The pins
 bench at 20 ps moved a pin's charge by up to 0.7 % and at 50 ps by up to 2.2 % (tt), so it keeps 10 ps.
+
+58. Converter step limit after the 50 ps bridge stages
+======================================================
+
+Once every bridge stage was at least 50 ps long (entry 50), the converter bench at a 20 ps step limit gave the
+same eight codes and trim code as at 10 ps at tt, ss_cold and ff_hot and on two mismatch samples at tt, with
+cal_done 5 ps earlier, the supply current within 0.033 % and the reference charge within 0.031 %, and no
+message from d_cosim. Its transient took 39 % less CPU, so the converter now takes 20 ps. At 30 ps the run at
+tt passed, but at ss_cold d_cosim stopped on a time reversal at 141.6 ns, during the trim search. A corner run
+of the converter, with its reference search and block runs, now takes about 300 s of CPU in place of 560 s.
+
+Dropping the conversion that follows calibration gave the same codes at tt and 9 % less CPU, but the supply
+current rose by 0.19 % and the reference charge fell by 0.15 %, because that conversion is the first after
+calibration and not in steady state. It is kept. The KLU solver gave the same figures and 1 % to 12 % less
+CPU, within the spread of repeated runs, and the default solver is kept.
+
+59. Block runs of the model
+===========================
+
+The block runs that feed the model (model bench, and the converter's model agreement) took 80 s to 95 s of
+CPU at each corner. The trip searches of the trim and decision-time decks now start from narrower brackets on
+the grid of the original search, placed from the three corners' trip points and from the step found at code
+31, so that they evaluate a subset of the same inputs and end on the same bracket, and a search that ends at an
+edge runs the original bracket again. The alpha run samples only the three-bit step (bits 8, 7 and 6) and ends
+at its last read, which halves it. Its alpha moved by -0.00021 at tt, -0.00012 at ss_cold and -0.00042 at
+ff_hot from the four-frame run, whose first pair, the MSB alone, was only printed, and the noiseless model
+converted the eight DC inputs to the same codes at all three corners with either alpha. The converter leaves
+out the noise run, because its model converts without noise.
+
+60. Sampling switch bench split
+===============================
+
+The bootstrap bench ran its 500 ns stress transient and its two resistance runs at every one of its twelve
+points, although the stress row takes the nine points at three common modes and the resistance row the three
+corners. The resistance is now the switch bench, the model's switch deck at 0.2 V and 1.6 V, which gives the
+same figures (92.36 ohm, 104.49 ohm and 87.68 ohm), and the model's deck now takes the bench's step limit of
+100 ps. The stress transient ends 19 ns after the third sampling window, in which the input's second peak
+lies, in place of after the fifth. The worst stress and the turn-on time are the same at all nine points, and
+the unjudged supply figure, now over two windows in place of four, moved by at most 0.4 %. The nine stress
+runs take 4.1 CPU-minutes in place of 6.5.
+
+61. Sign searches of the converter's reference
+==============================================
+
+The converter compares its trim code with the calibration bench's sign search at the corner's common mode, but
+the search also ran at 0.8 V and 1.0 V. With the code alone asked for, it runs once. A 20 ps step in the
+calibration bench's sign searches gave the same codes and figures on all 48 samples, but only 3 % less CPU,
+because the clock edges and not the step limit set the steps there, and it was not kept.
+
+62. Order of the sign-off runs
+==============================
+
+With the benches listed in the order of the circuit, the six converter runs started after most of the short
+runs, and the sign-off ended on them. The configuration now lists the benches with the longest runs first. CI
+starts both configurations at once, so that the drawn comparator's short configuration runs on the cores that
+the converter's planted faults leave idle, and prints each bench's longest run against its time-out.
