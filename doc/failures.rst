@@ -550,7 +550,7 @@ CPU at each corner. The trip searches of the trim and decision-time decks now st
 the grid of the original search, placed from the three corners' trip points and from the step found at code
 31, so that they evaluate a subset of the same inputs and end on the same bracket, and a search that ends at an
 edge runs the original bracket again. The alpha run samples only the three-bit step (bits 8, 7 and 6) and ends
-at its last read, which halves it. Its alpha moved by -0.00021 at tt, -0.00012 at ss_cold and -0.00042 at
+at its last read, which takes it from about 45 s of CPU to 16 s. Its alpha moved by -0.00021 at tt, -0.00012 at ss_cold and -0.00042 at
 ff_hot from the four-frame run, whose first pair, the MSB alone, was only printed, and the noiseless model
 converted the eight DC inputs to the same codes at all three corners with either alpha. The converter leaves
 out the noise run, because its model converts without noise.
