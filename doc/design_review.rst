@@ -159,8 +159,9 @@ comparator runs were made. Five more cases were found. They are listed below wit
    * - R14
      - The trim bench saw 16 of 63 transitions and took steps unsigned
      - medium
-     - The trim bench bisects every code at every corner and common mode, and a project row holds the least
-       signed step at zero or above. Every carry is one of those transitions
+     - The trim bench finds the trip point of every code at tt and 0.9 V, and at the other points both sides
+       of every carry into bits 2 to 5 and of the carries into bit 1 at both ends and about the middle, 27 of
+       the 63 steps. A project row holds the least signed step at zero or above
      - trim (step_mv, least_step_mv, row trim_monotonic)
    * - R15
      - A pending reason said that the kit's mismatch leaves the capacitance of a MOS trim unit unchanged
@@ -287,7 +288,8 @@ reviewed in turn. The cases below carry the identifiers of those reviews, with t
        code's search from the step that the last code predicts, the delay bench's trip search evaluates for
        6 ns in place of 20 ns, the calibration bisections start from guessed brackets, the converter's
        reference search stops after the sign search, and the switch's resistance runs take 100 ps steps.
-       ``.ci/run`` prints the CPU time of each configuration and of itself
+       ``.ci/run`` prints the CPU time of each configuration and of itself. The remaining cost is taken up by
+       R32
      - the CPU times that ``.ci/run`` prints
    * - R28
      - The flow loaded every output with a flat 20 fF while the DAC and trim inputs differ
@@ -298,7 +300,53 @@ reviewed in turn. The cases below carry the identifiers of those reviews, with t
        is unchanged in this release
      - pins (pin_load_ratio, row pin_loads), flow (setup_slack_ns)
 
-6. Runs
+6. Review of the capture repair
+===============================
+
+The repair of section 5 was reviewed in turn, with the gate-level sweep, a schematic DAC deck at ss, -40 C,
+1.7 V and a clean-clone CI on a slower machine. The cases below carry the identifiers of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R29
+     - DN8 to DN0 pulse high for 0.34 to 0.46 ns on bits decided one, because each pending flag falls ahead of
+       its bit's gated register, and a 0.34 ns pulse on the MSB draws 0.689 pC from VREF for that step
+     - high
+     - Not fixed in this release
+     - gate-level sweep (dn_pulse_ns), not yet a row
+   * - R30
+     - The widest pulse that the sweep prints is the reset at time zero, and the 1.4 ns pulse at the clear
+       that the datasheet describes does not reach a pin
+     - medium
+     - Not fixed in this release
+     - none yet
+   * - R31
+     - The comparator benches leave out the route estimate that the pins bench adds, no data check holds
+       SAMPLE's fall after cmp_clk's rise, the clear's asynchronous arcs are not timed, and the README table
+       came from a failed run
+     - low
+     - Not fixed in this release
+     - none yet
+   * - R32
+     - A clean-clone CI on a slower 8-core machine ran the converter at ss_cold past its 20-minute time-out, so
+       three rows gave no value and the trim_stuck_mid fault went uncaught, after 1 h 51 min and 415
+       CPU-minutes for the converter's sign-off
+     - high
+     - Every bench gives its time-out, at least three times its longest run in CI, and CI prints each bench's
+       longest run beside it. The trim bench takes every code at tt and 0.9 V and the carries elsewhere, and
+       places its searches from the latch split, as the calibration bench does (design failures, entries 54
+       and 55). The converter takes 20 ps steps, the block runs and the switch and stress benches take less,
+       the benches run longest first and both configurations at once (entries 56 to 62)
+     - the CPU times and longest runs that ``.ci/run`` prints
+
+7. Runs
 ======
 
 Every finding above was checked again in the CI run of commit 7cfe0bf (``.ci/run`` on a clean clone, which

@@ -578,7 +578,8 @@ because the clock edges and not the step limit set the steps there, and it was n
 62. Order of the sign-off runs
 ==============================
 
-With the benches listed in the order of the circuit, the six converter runs started after most of the short
-runs, and the sign-off ended on them. The configuration now lists the benches with the longest runs first. CI
-starts both configurations at once, so that the drawn comparator's short configuration runs on the cores that
-the converter's planted faults leave idle, and prints each bench's longest run against its time-out.
+Listing the converter, flow and trim benches first in the configuration did not change the order in which
+signoff started the runs, which follows the rows of the locked limits file (the comparator's first, the
+converter's after the calibration samples), so the configuration keeps the order of the circuit. CI now starts
+both configurations at once, so that the drawn comparator's short configuration runs on the cores that the
+converter's planted faults leave idle, and it prints each bench's longest run against its time-out.
