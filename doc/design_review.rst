@@ -343,7 +343,7 @@ The repair of section 5 was reviewed in turn, with the gate-level sweep, a schem
        longest run beside it. The trim bench takes every code at tt and 0.9 V and the carries elsewhere, and
        places its searches from the latch split, as the calibration bench does (design failures, entries 54
        and 55). The converter takes 20 ps steps, the block runs and the switch and stress benches take less,
-       the benches run longest first and both configurations at once (entries 56 to 62)
+       and both configurations run at once (entries 56 to 62)
      - the CPU times and longest runs that ``.ci/run`` prints
 
 7. Runs
