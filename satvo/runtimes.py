@@ -9,6 +9,7 @@ from pathlib import Path
 MARGIN    = 3                    # a machine at half the speed must still finish every run
 MAIN_LOGS = ("run.log", "command.log")
 LOGS      = (*MAIN_LOGS, "post.log")
+INPUTS    = ("run.sp", "header.spice", "cells.spice")
 
 
 class RuntimeReadError(RuntimeError):
@@ -42,10 +43,18 @@ def time_outs(text):
 # Run folders
 # ------------------------------------------------------------------------------
 
-def run_seconds(folder):
-    """Wall time of one run: from signoff's first command line, written as it starts, to the last log's last write.
+def first_read(path):
+    """When a file was first read after it was written, or None where the file system did not record it."""
+    stat = path.stat()
+    return stat.st_atime if stat.st_atime > stat.st_mtime else None
 
-    A run is a deck or a command, and a deck may be followed by its post script.
+
+def run_seconds(folder):
+    """Wall time of one run, from its start to the last log's last write.
+
+    signoff writes a run's command line and inputs when it queues the run, which can be a run earlier, so the
+    run starts when its inputs are first read. Where the file system records no read, the run is taken to start
+    with its command line, which can only lengthen it.
     """
     folder = Path(folder)
     started = [log for log in LOGS if (folder / f"{log}.cmd").exists()]
@@ -53,10 +62,12 @@ def run_seconds(folder):
         raise RuntimeReadError(f"{folder} holds no single command line of a run")
     if missing := [log for log in started if not (folder / log).exists()]:
         raise RuntimeReadError(f"{folder} has no {missing[0]} of its run")
-    start = min((folder / f"{log}.cmd").stat().st_mtime for log in started)
+    queued = min((folder / f"{log}.cmd").stat().st_mtime for log in started)
+    reads = [read for name in INPUTS if (folder / name).exists() and (read := first_read(folder / name))]
+    start = max(queued, min(reads)) if reads else queued
     end = max((folder / log).stat().st_mtime for log in started)
     if end < start:
-        raise RuntimeReadError(f"{folder}: the log is older than its command line")
+        raise RuntimeReadError(f"{folder}: the log is older than the start of its run")
     return end - start
 
 

@@ -62,6 +62,24 @@ def test_run_seconds_of_a_deck_and_of_a_command(tmp_path):
     assert runtimes.run_seconds(run_folder(tmp_path, "converter", "tt", 7.5, "command.log")) == pytest.approx(7.5)
 
 
+def test_a_queued_run_starts_when_its_inputs_are_first_read(tmp_path):
+    folder = run_folder(tmp_path, "converter", "tt_sample_2", 550.0, "command.log")
+    (folder / "cells.spice").write_text("* cells\n")
+    (folder / "header.spice").write_text("* header\n")
+    os.utime(folder / "cells.spice", (1280.0, 1000.0))
+    os.utime(folder / "header.spice", (1275.0, 1000.0))
+    assert runtimes.run_seconds(folder) == pytest.approx(275.0)
+
+
+def test_inputs_without_a_recorded_read_leave_the_command_line_as_the_start(tmp_path):
+    folder = run_folder(tmp_path, "trim", "tt", 95.0)
+    (folder / "run.sp").write_text("* deck\n")
+    os.utime(folder / "run.sp", (1000.0, 1000.0))
+    assert runtimes.run_seconds(folder) == pytest.approx(95.0)
+    os.utime(folder / "run.sp", (990.0, 1000.0))
+    assert runtimes.run_seconds(folder) == pytest.approx(95.0)
+
+
 def test_a_post_script_ends_its_run(tmp_path):
     folder = run_folder(tmp_path, "comparator_delay", "tt", 40.0)
     (folder / "post.log.cmd").write_text("python3 -m satvo.capture\n")
@@ -109,6 +127,11 @@ def test_a_folder_without_a_command_line_or_with_a_log_older_than_it_fails(tmp_p
         runtimes.run_seconds(tmp_path / "trim" / "tt")
     with pytest.raises(runtimes.RuntimeReadError, match="older"):
         runtimes.run_seconds(run_folder(tmp_path, "converter", "tt", -5.0))
+    folder = run_folder(tmp_path, "converter", "ss_cold", 30.0, "command.log")
+    (folder / "cells.spice").write_text("* cells\n")
+    os.utime(folder / "cells.spice", (1060.0, 1000.0))
+    with pytest.raises(runtimes.RuntimeReadError, match="older"):
+        runtimes.run_seconds(folder)
 
 
 # ------------------------------------------------------------------------------

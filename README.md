@@ -131,8 +131,8 @@ simulates its extraction. The table lists the sources.
 | controller flow | `flow/` | ORFS configuration, constraints, analog output loads and the steps that join cmp_clk, the clock gates, the pending flags and SAMPLE to the clock tree |
 | model | `satvo/model.py` and its parts | sampling, DAC, comparator, SAR and trim search, spectrum, linearity, erf fit |
 
-Benches are ngspice decks in `benches/`. The converter, model, pins, controller and flow benches are Python
-commands in `satvo/`, which also holds the measurement code that the tests in `tests/` check. The gate-level
+Benches are ngspice decks in `benches/`. The converter, model, pins, switch, controller and flow benches are
+Python commands in `satvo/`, which also holds the measurement code that the tests in `tests/` check. The gate-level
 sweep of late decisions is `rtl/tb/interface_tb.sv`, run by `satvo/interface.py`. The model bench
 runs short block simulations at its corner (alpha with the comparator clocked, DAC weights read from the
 netlist, switch resistance, trip point, trim step, noise and decision times) and feeds them to the model.
