@@ -196,7 +196,7 @@ simulation is noiseless.
 
 .. characteristics begin
 
-Figures from the CI run of commit 04c3f3d (.ci/run on a clean clone, signoff run signoff/satvo.toml, verdict FAIL on one planted fault, every row met or listed), written by doc/datasheet_table.py.
+Figures from the CI run of commit 9b81895 (.ci/run on a clean clone, signoff run signoff/satvo.toml, verdict OPEN with only listed rows, every planted fault caught), written by doc/datasheet_table.py.
 
 .. list-table::
    :header-rows: 1
@@ -231,15 +231,15 @@ Figures from the CI run of commit 04c3f3d (.ci/run on a clean clone, signoff run
      - mV rms
      - extracted
    * - Largest input-referred step of the trim DAC
-     - 0.5195
-     - 0.8398
+     - 0.5222
+     - 0.8401
      - 1.059
      - at most 1.2
      - mV
      - extracted
    * - Smaller of the two input-referred trim ranges about the mid code
      - 16.1
-     - 25.99
+     - 26
      - 32.7
      - at least 15
      - mV
@@ -287,9 +287,9 @@ Figures from the CI run of commit 04c3f3d (.ci/run on a clean clone, signoff run
      - %
      - extracted comparator, schematic switches and DAC
    * - Analog supply current at 10 MS/s, reference and logic excluded
-     - 75.09
-     - 75.09
-     - 75.09
+     - 75.1
+     - 75.1
+     - 75.1
      - at most 150
      - uA
      - extracted comparator, schematic switches and DAC
@@ -302,15 +302,15 @@ Figures from the CI run of commit 04c3f3d (.ci/run on a clean clone, signoff run
      - extracted comparator, schematic switches and DAC
    * - SNDR near Nyquist on the model, parameters from block simulations at the same corner
      - 60.97
-     - 61.12
-     - 61.12
+     - 61.13
+     - 61.13
      - at least 56
      - dB
      - model, block runs at the corner
    * - SNDR near Nyquist on the model, stretch goal
      - 60.97
-     - 61.12
-     - 61.12
+     - 61.13
+     - 61.13
      - at least 58 (stretch)
      - dB
      - model, block runs at the corner
@@ -370,10 +370,10 @@ Figures from the CI run of commit 04c3f3d (.ci/run on a clean clone, signoff run
      - at least 0
      - ns
      - extracted
-   * - Least signed step of the trim DAC over every code
-     - 0.5
-     - 0.8125
-     - 1.023
+   * - Least signed step of the trim DAC, over every code at tt and 0.9 V and both sides of each carry elsewhere
+     - 0.494
+     - 0.8067
+     - 1.022
      - at least 0
      - mV
      - extracted
@@ -413,8 +413,8 @@ Figures from the CI run of commit 04c3f3d (.ci/run on a clean clone, signoff run
      - 
      - schematic
    * - Equivalent time constant of the MSB step, from the UP[8] edge to 0.5 LSB
-     - 0.097
-     - 0.122
+     - 0.09695
+     - 0.1219
      - 0.1658
      - at most 0.3
      - ns
@@ -449,8 +449,8 @@ Figures from the CI run of commit 04c3f3d (.ci/run on a clean clone, signoff run
      - extracted comparator, schematic switches and DAC
    * - Array share of the top-plate capacitance with the drawn comparator clocked as in the converter
      - 0.955
-     - 0.9628
-     - 0.9697
+     - 0.9627
+     - 0.9696
      - at least 0.937
      - 
      - block run, extracted comparator, schematic switches and DAC
@@ -480,12 +480,8 @@ Figures from the CI run of commit 04c3f3d (.ci/run on a clean clone, signoff run
 
 One project row is not met. The offset after a trim at one end of the common-mode range, measured at the
 other, reaches 1.57 mV at tt (sample 13) against 1.5 mV, so the working common mode must be the one applied
-during calibration. The run that the table comes from failed on one planted fault, a mis-sized DAC bit that
-stopped the model bench at ss_cold instead of failing its SNDR row, because the bench took the array as 512
-units a side. The model now reads the unit count from the netlist. A late comparator decision costs at most
-1 LSB on the routed controller (gate level at ss_n40C_1v60), and the 0.25 mV decision leaves at least 0.28 ns
-of the routed capture window at ss_cold. At the clear after each conversion a DN pin whose bit was decided one
-pulses for up to 1.4 ns (gate level), and its DAC bit returns to mid before sampling.
+during calibration. A late comparator decision costs at most 1 LSB on the routed controller (gate level at
+ss_n40C_1v60), and the 0.25 mV decision leaves at least 0.28 ns of the routed capture window at ss_cold.
 
 The model's long records (65536-point spectrum, DNL and INL from a ramp, residual offset over 1000 mismatch
 draws) give SNDR of 60.8 dB to 61.1 dB, DNL within 0.16 LSB, INL within 0.19 LSB and no residual offset

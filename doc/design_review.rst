@@ -476,3 +476,42 @@ The planted faults of that run were caught except the DAC weight slip: the stale
 checks), the split capture (511 LSB), the crossed DAC bits 6 and 7 (DC error 73.9 LSB) and the trim register
 stuck at code 32 (offset term 2.125 LSB at sample 1), and, in the comparator's configuration, the crossed
 input finger (LVS).
+
+The findings of section 6 and the repairs of R14 and R27 were checked in the CI run of commit 9b81895
+(``.ci/run`` on a clean clone with an empty HOME), which ended SIGNOFF PASS for the comparator and SIGNOFF
+OPEN with only listed rows for the converter. The table below gives the figure of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 62 30
+
+   * - ID
+     - Figure in the CI run of commit 9b81895
+     - Status
+   * - R14
+     - least signed trim step 0.494 mV (ss_cold, 0.8 V) over every code at tt and 0.9 V and the carry codes
+       elsewhere, largest step 1.059 mV
+     - met
+   * - R27
+     - see R32
+     - met
+   * - R29
+     - not measured as a row; the gate-level sweep printed a widest DN pulse of 1.425 ns
+     - open
+   * - R30
+     - not repaired
+     - open
+   * - R31
+     - not repaired
+     - open
+   * - R32
+     - 23.0 min of wall time and 97.8 CPU-minutes for the whole script on 8 cores (converter's sign-off
+       22.5 min and 93.8 CPU-minutes, comparator's 1.2 min and 3.5 CPU-minutes, run at once); longest runs
+       347.7 s for the converter (ff_hot), 169.4 s for the flow, 94.4 s for the pins bench and 49.0 s for a
+       decision-time run, each at least 3.7 times within its committed time-out
+     - met
+
+The planted faults were caught in the same run: the stale trim decision (190 failed checks), the split
+capture (511 LSB), the mis-sized DAC bit (model SNDR 26.3 dB), the crossed DAC bits 6 and 7 (DC error
+73.9 LSB) and the trim register stuck at code 32 (offset term 2.125 LSB at sample 1), and, in the
+comparator's configuration, the crossed input finger (LVS).
