@@ -63,11 +63,13 @@ def run_seconds(folder):
     if missing := [log for log in started if not (folder / log).exists()]:
         raise RuntimeReadError(f"{folder} has no {missing[0]} of its run")
     queued = min((folder / f"{log}.cmd").stat().st_mtime for log in started)
-    reads = [read for name in INPUTS if (folder / name).exists() and (read := first_read(folder / name))]
-    start = max(queued, min(reads)) if reads else queued
     end = max((folder / log).stat().st_mtime for log in started)
-    if end < start:
-        raise RuntimeReadError(f"{folder}: the log is older than the start of its run")
+    if end < queued:
+        raise RuntimeReadError(f"{folder}: the log is older than its command line")
+
+    # a command that never reads its inputs can have them read later, by a copy
+    reads = [read for name in INPUTS if (folder / name).exists() and (read := first_read(folder / name)) and read <= end]
+    start = max(queued, min(reads)) if reads else queued
     return end - start
 
 

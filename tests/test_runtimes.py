@@ -127,11 +127,13 @@ def test_a_folder_without_a_command_line_or_with_a_log_older_than_it_fails(tmp_p
         runtimes.run_seconds(tmp_path / "trim" / "tt")
     with pytest.raises(runtimes.RuntimeReadError, match="older"):
         runtimes.run_seconds(run_folder(tmp_path, "converter", "tt", -5.0))
-    folder = run_folder(tmp_path, "converter", "ss_cold", 30.0, "command.log")
+
+
+def test_inputs_read_after_the_run_ended_are_not_its_start(tmp_path):
+    folder = run_folder(tmp_path, "flow", "tt", 170.0, "command.log")
     (folder / "cells.spice").write_text("* cells\n")
-    os.utime(folder / "cells.spice", (1060.0, 1000.0))
-    with pytest.raises(runtimes.RuntimeReadError, match="older"):
-        runtimes.run_seconds(folder)
+    os.utime(folder / "cells.spice", (1400.0, 1000.0))
+    assert runtimes.run_seconds(folder) == pytest.approx(170.0)
 
 
 # ------------------------------------------------------------------------------
