@@ -95,15 +95,18 @@ SDF at ss_n40C_1v60) and prints the largest code error. The loads that the flow 
 analog outputs are simulated by the pins bench and written into `flow/loads.tcl` by `make pin-loads`. Records too
 long for CI come from the behavioural model with `make records` (`doc/records.rst`). The datasheet's curves
 and its table of characteristics are drawn from a named sign-off run by `make plots` and `make datasheet`.
-CI (`.ci/run`) on a clean clone with an empty HOME took 23.0 min on 8 cores and 97.8 CPU-minutes for commit
-9b81895, as the script's own `times` printed it (SIGNOFF PASS for the comparator, SIGNOFF OPEN with only listed
-rows for the converter, every planted fault caught, 371 tests passed). Both configurations run at once, the
-converter's in 22.5 min and 93.8 CPU-minutes and the comparator's in 1.2 min and 3.5 CPU-minutes. Every bench
-gives its time-out in minutes, and CI prints each bench's longest run beside it. In that run the longest were
-347.7 s for a converter corner run (ff_hot), 169.4 s for the flow, 94.4 s for the pins bench and 49.0 s for a
-decision-time run, which shared the cores with the comparator's own. With the time-outs as committed (25, 25, 6
-and 3 minutes) every longest run is within a third of its time-out (the closest 3.7 times), so that a machine
-at half the speed still finishes every run.
+
+CI (`.ci/run`) on a clean clone with an empty HOME took 23.0 min of wall time on 8 cores for commit 9b81895,
+and 97.8 CPU-minutes as the script's own `times` printed them (SIGNOFF PASS for the comparator, SIGNOFF OPEN
+with only listed rows for the converter, every planted fault caught, 371 tests passed). Both configurations
+run at once, the converter's in 22.5 min and 93.8 CPU-minutes and the comparator's in 1.2 min and 3.5
+CPU-minutes. Every bench gives its time-out in minutes, and CI prints each bench's longest run beside it. Read
+again from that run's folders with `satvo/runtimes.py` as committed, which starts a run when its inputs are
+first read, the longest were 347.7 s for a converter corner run (ff_hot), 169.4 s for the flow, 94.4 s for the
+pins bench and 49.0 s for a decision-time run, which shared the cores with the comparator's own. The script
+itself printed 551 s for one converter sample, because it then counted from the instant at which signoff
+queued the run. With the time-outs as committed (25, 25, 6 and 3 minutes) every longest run lies within a
+third of its time-out (the closest 3.7 times), so that a machine at half the speed still finishes every run.
 
 ## Operation
 
