@@ -583,3 +583,8 @@ signoff started the runs, which follows the rows of the locked limits file (the 
 converter's after the calibration samples), so the configuration keeps the order of the circuit. CI now starts
 both configurations at once, so that the drawn comparator's short configuration runs on the cores that the
 converter's planted faults leave idle, and it prints each bench's longest run against its time-out.
+
+The first reading of the longest runs counted each run from its command line, and gave 551 s for the second
+converter sample of the stuck-trim fault, which took 279 s: signoff writes a run's folder when it queues the
+run, one run ahead in a fault's sequence. A run now starts when its inputs are first read, where the file
+system records that read.
