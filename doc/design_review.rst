@@ -339,8 +339,8 @@ The repair of section 5 was reviewed in turn, with the gate-level sweep, a schem
        three rows gave no value and the trim_stuck_mid fault went uncaught, after 1 h 51 min and 415
        CPU-minutes for the converter's sign-off
      - high
-     - Every bench gives its time-out, at least three times its longest run in CI, and CI prints each bench's
-       longest run beside it. The trim bench takes every code at tt and 0.9 V and the carries elsewhere, and
+     - Every bench gives its time-out, signoff's default of 30 minutes, at least five times its longest run
+       in CI, and CI prints each bench's longest run beside it. The trim bench takes every code at tt and 0.9 V and the carries elsewhere, and
        places its searches from the latch split, as the calibration bench does (design failures, entries 54
        and 55). The converter takes 20 ps steps, the block runs and the switch and stress benches take less,
        and both configurations run at once (entries 56 to 62)
@@ -508,7 +508,7 @@ OPEN with only listed rows for the converter. The table below gives the figure o
      - 23.0 min of wall time and 97.8 CPU-minutes for the whole script on 8 cores (converter's sign-off
        22.5 min and 93.8 CPU-minutes, comparator's 1.2 min and 3.5 CPU-minutes, run at once); longest runs
        347.7 s for the converter (ff_hot), 169.4 s for the flow, 94.4 s for the pins bench and 49.0 s for a
-       decision-time run, each at least 3.7 times within its committed time-out
+       decision-time run, each at least 5.2 times within its committed 30-minute time-out
      - met
 
 The planted faults were caught in the same run: the stale trim decision (190 failed checks), the split

@@ -396,7 +396,7 @@ model's alpha is 0.9627, 0.9697 and 0.9550, and the DAC bench's alpha is 0.9578,
 crossings ff, -40 C, 1.9 V and ss transistors with low passives the model's alpha is 0.9534 and 0.9491, and
 the stress at the first is 1.960 V. Both misses of entry 40 are closed by these runs, and the corner crossings
 record is older than this change.
-=======
+
 48. Bisection in one running transient
 ======================================
 

@@ -105,8 +105,9 @@ again from that run's folders with `satvo/runtimes.py` as committed, which start
 first read, the longest were 347.7 s for a converter corner run (ff_hot), 169.4 s for the flow, 94.4 s for the
 pins bench and 49.0 s for a decision-time run, which shared the cores with the comparator's own. The script
 itself printed 551 s for one converter sample, because it then counted from the instant at which signoff
-queued the run. With the time-outs as committed (25, 25, 6 and 3 minutes) every longest run lies within a
-third of its time-out (the closest 3.7 times), so that a machine at half the speed still finishes every run.
+queued the run. Every bench takes signoff's default time-out of 30 minutes, so that every longest run lies
+within a fifth of its time-out (the converter's closest, 5.2 times) and a machine at half the speed, or a
+loaded one, still finishes every run.
 
 ## Operation
 
