@@ -8,7 +8,7 @@ from pathlib import Path
 
 from satvo import blocks, spice
 
-LEVELS = (0.2, 1.6)              # ends of each pin's input range, volts
+LEVELS = (blocks.RON_LEVELS[0], blocks.RON_LEVELS[-1])   # ends of each pin's input range
 
 
 def figures(table):
