@@ -196,7 +196,7 @@ simulation is noiseless.
 
 .. characteristics begin
 
-Figures from the CI run of commit 9b81895 (.ci/run on a clean clone, signoff run signoff/satvo.toml, verdict OPEN with only listed rows, every planted fault caught), written by doc/datasheet_table.py.
+Figures from the CI run of commit d13aa89 (.ci/run on a clean clone with an empty HOME, signoff run signoff/satvo.toml, verdict OPEN with only listed rows, every planted fault caught), written by doc/datasheet_table.py.
 
 .. list-table::
    :header-rows: 1

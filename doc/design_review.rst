@@ -506,10 +506,11 @@ OPEN with only listed rows for the converter. The table below gives the figure o
      - open
    * - R32
      - 23.0 min of wall time and 97.8 CPU-minutes for the whole script on 8 cores (converter's sign-off
-       22.5 min and 93.8 CPU-minutes, comparator's 1.2 min and 3.5 CPU-minutes, run at once); longest runs
-       347.7 s for the converter (ff_hot), 169.4 s for the flow, 94.4 s for the pins bench and 49.0 s for a
-       decision-time run, each at least 5.2 times within its committed 30-minute time-out
-     - met
+       22.5 min and 93.8 CPU-minutes, comparator's 1.2 min and 3.5 CPU-minutes, run at once). A second run
+       with the same benches, at commit d13aa89, took 25.8 min and 109.6 CPU-minutes, its longest runs
+       406.1 s for the converter (ss_cold), 194.0 s for the flow and 119.1 s for the pins bench, each at least
+       4.4 times within its 30-minute time-out
+     - time-outs met; CPU and wall aims missed in the second run, pending (ci_time)
 
 The planted faults were caught in the same run: the stale trim decision (190 failed checks), the split
 capture (511 LSB), the mis-sized DAC bit (model SNDR 26.3 dB), the crossed DAC bits 6 and 7 (DC error

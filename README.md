@@ -18,7 +18,7 @@ calibration of a 6-bit capacitive trim DAC on the latch nodes.
 ## Results
 
 <!-- results begin -->
-The table below was written by `doc/readme_results.py` from `signoff run signoff/satvo.toml` on commit 9b81895, whose verdict was OPEN, at the corners named in each row. Transistor rows come from the comparator's extraction, and a status that reads on the schematic marks a bench that also holds a schematic block (the sampling switch and the DAC, so also the whole converter, whose comparator is still the extraction). SNDR rows are model figures, whose parameters come from block runs of the same kind at the same corner, and the flow rows come from the routed controller. Open rows are listed with their reasons in `signoff/pending`.
+The table below was written by `doc/readme_results.py` from `signoff run signoff/satvo.toml` on commit d13aa89, whose verdict was OPEN, at the corners named in each row. Transistor rows come from the comparator's extraction, and a status that reads on the schematic marks a bench that also holds a schematic block (the sampling switch and the DAC, so also the whole converter, whose comparator is still the extraction). SNDR rows are model figures, whose parameters come from block runs of the same kind at the same corner, and the flow rows come from the routed controller. Open rows are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -43,23 +43,23 @@ The table below was written by `doc/readme_results.py` from `signoff run signoff
 | worst setup slack of the routed controller, slow and fast corners | at least 0 | 0.0898 | ns | tt | 0.0898 | 0.0898 | met |
 | worst hold slack of the routed controller, slow and fast corners | at least 0 | 0.0828 | ns | tt | 0.0828 | 0.0828 | met |
 | detailed-route violations of the controller | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst error of eight DC inputs after calibration over mismatch samples, offset left in, gain error divided out | at most 2 | 0.8372 | LSB | tt sample 2 | 0.5947 | 0.8372 | met on the schematic |
-| magnitude of the offset term of a gain and offset fit to the eight DC codes after calibration, over mismatch samples | at most 1 | 0.5 | LSB | tt sample 1 | 0.125 | 0.5 | met on the schematic |
-| trim code found by the controller in the converter against the calibration bench's sign search on the comparator alone, both without mismatch | at most 1 | 0 |  | tt | 0 | 0 | met on the schematic |
-| largest difference between the routed delays of a fresh route and the committed table, any figure and process | at most 0.01 | 0 | ns | tt | 0 | 0 | met |
-| change of the routed capacitance of the cmp net from the committed table | at most 10 | 0 | % | tt | 0 | 0 | met |
-| largest code error when the decision of bit 9 or bit 5 lands, in 20 ps steps, across the routed capture window, on the routed netlist at ss_n40C_1v60 | at most 1 | 1 | LSB | tt | 1 | 1 | met |
-| least signed step of the trim DAC, over every code at tt and 0.9 V and both sides of each carry elsewhere | at least 0 | 0.49399 | mV | ss_cold vcm=0.8 | 0.49399 | 1.0222 | met |
 | comparator decision time at 0.25 mV overdrive about its trip point | at most 2.5 | 2.3419 | ns | ss_cold vcm=0.8 | 2.0725 | 2.3419 | met |
 | routed capture window less the decision time at 0.25 mV, the window running from the fall of cmp_clk to the capture of cmp at the next edge | at least 0 | 0.2845 | ns | ss_cold vcm=0.8 | 0.2845 | 0.5539 | met |
+| least signed step of the trim DAC, over every code at tt and 0.9 V and both sides of each carry elsewhere | at least 0 | 0.49399 | mV | ss_cold vcm=0.8 | 0.49399 | 1.0222 | met |
 | largest trim step next to the code that the sign search finds, over the mismatch run | at most 1.25 | 0.89355 | mV | tt sample 11 | 0.81836 | 0.89355 | met |
 | offset after a trim at 0.8 V common mode measured at 1.0 V, and the reverse, larger of the two | at most 1.5 | 1.5674 | mV | tt sample 13 | 0.12207 | 1.5674 | missed |
-| array share of the top-plate capacitance with the drawn comparator clocked as in the converter | at least 0.937 | 0.95496 |  | ff_hot | 0.95496 | 0.96961 | met on the schematic |
-| largest ratio of an analog pin's simulated capacitance, route estimate added, to the controller load in the flow | at most 1.1 | 1.0003 |  | ff_hot | 0.9893 | 1.0003 | met on the schematic |
 | largest voltage across any terminal pair, bulk included, of a 1.8 V device in the sampling switch | at most 1.98 | 1.9558 | V | ff_hot vcm=1.0 | 1.7696 | 1.9558 | met on the schematic |
 | on-resistance of the sampling switch, larger of VIN = 0.2 V and 1.6 V | at most 150 | 104.49 | ohm | ss_cold | 87.676 | 104.49 | met on the schematic |
 | MSB step over its ideal, the array's share of the top-plate capacitance | at least 0.937 | 0.94508 |  | ff_hot | 0.94508 | 0.96708 | met on the schematic |
 | equivalent time constant of the MSB step, from the UP[8] edge to 0.5 LSB | at most 0.3 | 0.16577 | ns | ss_cold | 0.096953 | 0.16577 | met on the schematic |
+| largest ratio of an analog pin's simulated capacitance, route estimate added, to the controller load in the flow | at most 1.1 | 1.0003 |  | ff_hot | 0.9893 | 1.0003 | met on the schematic |
+| worst error of eight DC inputs after calibration over mismatch samples, offset left in, gain error divided out | at most 2 | 0.8372 | LSB | tt sample 2 | 0.5947 | 0.8372 | met on the schematic |
+| magnitude of the offset term of a gain and offset fit to the eight DC codes after calibration, over mismatch samples | at most 1 | 0.5 | LSB | tt sample 1 | 0.125 | 0.5 | met on the schematic |
+| trim code found by the controller in the converter against the calibration bench's sign search on the comparator alone, both without mismatch | at most 1 | 0 |  | tt | 0 | 0 | met on the schematic |
+| array share of the top-plate capacitance with the drawn comparator clocked as in the converter | at least 0.937 | 0.95496 |  | ff_hot | 0.95496 | 0.96961 | met on the schematic |
+| largest difference between the routed delays of a fresh route and the committed table, any figure and process | at most 0.01 | 0 | ns | tt | 0 | 0 | met |
+| change of the routed capacitance of the cmp net from the committed table | at most 10 | 0 | % | tt | 0 | 0 | met |
+| largest code error when the decision of bit 9 or bit 5 lands, in 20 ps steps, across the routed capture window, on the routed netlist at ss_n40C_1v60 | at most 1 | 1 | LSB | tt | 1 | 1 | met |
 <!-- results end -->
 
 In the same run every planted fault was caught: the stale trim decision (190 failed checks), the split capture
@@ -96,18 +96,20 @@ analog outputs are simulated by the pins bench and written into `flow/loads.tcl`
 long for CI come from the behavioural model with `make records` (`doc/records.rst`). The datasheet's curves
 and its table of characteristics are drawn from a named sign-off run by `make plots` and `make datasheet`.
 
-CI (`.ci/run`) on a clean clone with an empty HOME took 23.0 min of wall time on 8 cores for commit 9b81895,
-and 97.8 CPU-minutes as the script's own `times` printed them (SIGNOFF PASS for the comparator, SIGNOFF OPEN
-with only listed rows for the converter, every planted fault caught, 371 tests passed). Both configurations
-run at once, the converter's in 22.5 min and 93.8 CPU-minutes and the comparator's in 1.2 min and 3.5
-CPU-minutes. Every bench gives its time-out in minutes, and CI prints each bench's longest run beside it. Read
-again from that run's folders with `satvo/runtimes.py` as committed, which starts a run when its inputs are
-first read, the longest were 347.7 s for a converter corner run (ff_hot), 169.4 s for the flow, 94.4 s for the
-pins bench and 49.0 s for a decision-time run, which shared the cores with the comparator's own. The script
-itself printed 551 s for one converter sample, because it then counted from the instant at which signoff
-queued the run. Every bench takes signoff's default time-out of 30 minutes, so that every longest run lies
-within a fifth of its time-out (the converter's closest, 5.2 times) and a machine at half the speed, or a
-loaded one, still finishes every run.
+CI (`.ci/run`) on a clean clone with an empty HOME was run twice on the same 8-core machine. For commit
+d13aa89 it took 25.8 min of wall time and 109.6 CPU-minutes as the script's own `times` printed them
+(SIGNOFF PASS for the comparator, SIGNOFF OPEN with only listed rows for the converter, every planted fault
+caught, 374 tests passed), and for commit 9b81895, whose benches are the same, 23.0 min and 97.8 CPU-minutes.
+With no bench changed between them, the later run's configurations took 11 % (converter) and 31 % (comparator)
+more CPU, so the aims of 25 minutes and 100 CPU-minutes were met in one run only and stay listed in
+`signoff/pending`. Both configurations run at once; in the
+later run the converter's took 25.2 min and 104.4 CPU-minutes and the comparator's 1.5 min and 4.6
+CPU-minutes. Every bench takes signoff's default time-out of 30 minutes, and CI prints each bench's longest
+run beside it: in the later run 406.1 s for a converter corner run (ss_cold), 194.0 s for the flow, 119.1 s for
+the pins bench and 66.4 s for a decision-time run, which shared the cores with the comparator's own, so every
+longest run lies within a quarter of its time-out (the converter's closest, 4.4 times). A run is counted from
+when its inputs are first read, because signoff writes a planted fault's next run folder while the last one
+still runs.
 
 ## Operation
 
@@ -157,7 +159,7 @@ images of each other, with bits 2 to 5 spread over every row.
 
 ![Comparator layout](doc/comparator_layout.png)
 
-In the CI run of commit 9b81895, `signoff run signoff/comparator.toml` ended SIGNOFF PASS: no DRC error in
+In the CI run of commit d13aa89, `signoff run signoff/comparator.toml` ended SIGNOFF PASS: no DRC error in
 KLayout's deck or Magic's full rules, an LVS match, and a decision time at 1 mV of at most 2.11 ns on the
 extraction (ss_cold, 0.8 V), within 3 ns at every corner and common mode. The clock buffer is a NOR of CLK and
 SAMPLE, drawn beside the other clock buffers outside the matched core.
