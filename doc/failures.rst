@@ -588,3 +588,16 @@ The first reading of the longest runs counted each run from its command line, an
 converter sample of the stuck-trim fault, which took 279 s: signoff writes a run's folder when it queues the
 run, one run ahead in a fault's sequence. A run now starts when its inputs are first read, where the file
 system records that read.
+
+63. Stuck-trim fault on the converter's three samples
+======================================================
+
+The planted trim register stuck at code 32 failed the converter's offset row, which runs over three mismatch
+samples at tt, so signoff reran three whole-converter transients for it, one after another, at the end of the
+sign-off: about 14 CPU-minutes and 14 minutes of wall time (279 s for its second sample in the CI run of
+commit d13aa89, 335 s for one sample through ``signoff sim`` at tt on this machine today). The slip is in the
+controller, and the controller's self-checking bench, which checks the trim code after every calibration
+against the model's own search, fails it in about one second of CPU with 253 failed checks (the patch applied
+to a copy of this commit, ``python3 -m satvo.controller``). The fault now fails that bench. The converter's
+offset row over three samples stays in the sign-off; it failed the same slip at 2.125 LSB on sample 1 in the
+CI run of commit d13aa89, and that catch is no longer rerun.
