@@ -4,6 +4,7 @@ comparator offset calibration by sign search
 * ==============================================================================
 .include $ROOT/build/xschem/comparator.spice
 .include $ROOT/benches/controller_delays.inc
+.include $ROOT/benches/top_route.inc
 
 * ------------------------------------------------------------------------------
 * Stimulus
@@ -49,9 +50,10 @@ rt0   st0   t0   1k
 
 xdut  vdd 0 clk 0 inp inn t5 t4 t3 t2 t1 t0 outp outn comparator
 
-* routed load of the cmp net, alike on both outputs
-cloadp outp 0 {routed_cmp_load}
-cloadn outn 0 {routed_cmp_load}
+* routed load of the cmp net and the route estimate to the controller, alike on
+* both outputs
+cloadp outp 0 {routed_cmp_load+top_route_estimate}
+cloadn outn 0 {routed_cmp_load+top_route_estimate}
 .ic v(xdut.qp)=0 v(xdut.qn)={vdd}
 
 .control

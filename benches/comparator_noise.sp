@@ -4,6 +4,7 @@ comparator input-referred noise estimate
 * ==============================================================================
 .include $ROOT/build/xschem/comparator.spice
 .include $ROOT/benches/controller_delays.inc
+.include $ROOT/benches/top_route.inc
 
 * ngspice's KLU solver gives wrong .noise results.
 .options sparse
@@ -26,8 +27,8 @@ ctopn inn   0  1.4p
 vclk  sclk  0  pwl(0 {vdd} 1n {vdd} 1.1n 0)
 rclk  sclk  clk  10
 xdut  vdd 0 clk 0 inp inn vdd 0 0 0 0 0 outp outn comparator
-cloadp outp 0 {routed_cmp_load}
-cloadn outn 0 {routed_cmp_load}
+cloadp outp 0 {routed_cmp_load+top_route_estimate}
+cloadn outn 0 {routed_cmp_load+top_route_estimate}
 .ic v(xdut.qp)=0 v(xdut.qn)={vdd}
 
 * ------------------------------------------------------------------------------

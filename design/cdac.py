@@ -31,10 +31,13 @@ DRIVER = {
 }
 
 # Control buffer of each bit, (NMOS W, PMOS W) in um of the input inverter and
-# of the second inverter.
+# of the second inverter. The input inverters of bits 8 and 7 are a quarter
+# and a half of their second ones, so that UP and DN load the controller's pins
+# with about 12 fF, route estimate included, like the other bits, and DN's NOR
+# closes the clock-to-DAC budget at the cold slow corner.
 BUFFER = {
-    8: ((2.0, 4.0), (2.0, 4.0)),
-    7: ((1.0, 2.0), (1.0, 2.0)),
+    8: ((0.5, 1.0), (2.0, 4.0)),
+    7: ((0.5, 1.0), (1.0, 2.0)),
     6: ((0.5, 1.0), (0.5, 1.0)),
 }
 BUFFER_MIN = ((0.42, 0.84), (0.42, 0.84))
@@ -142,7 +145,7 @@ def bit_slice(sheet, bit, x):
     sheet.text(x - 40, -220, f"drivers P {pwidth} u, N {nwidth} u: 0.32 u of PMOS a unit "
                f"holds tau under 0.2 ns at ss_cold, cap-high", 0.22)
     sheet.text(x - 40, -190, f"buffers N/P {first[0]}/{first[1]} u, then {second[0]}/{second[1]} u, "
-               f"sized for the driver gates", 0.22)
+               f"the first small for the controller pin, the second sized for the driver gates", 0.22)
 
     for control, y in (("UP", 0), ("DN", 500)):
         low = control.lower()

@@ -319,21 +319,33 @@ The repair of section 5 was reviewed in turn, with the gate-level sweep, a schem
      - DN8 to DN0 pulse high for 0.34 to 0.46 ns on bits decided one, because each pending flag falls ahead of
        its bit's gated register, and a 0.34 ns pulse on the MSB draws 0.689 pC from VREF for that step
      - high
-     - Not fixed in this release
-     - gate-level sweep (dn_pulse_ns), not yet a row
+     - Each bit's DN flag is a set flip-flop beside its register on the bit's gated clock, cleared with it,
+       and DN is their NOR, so UP and DN launch from one edge. The register's path into DN, which only ends a
+       wrong-sense overlap, is timed against the flag's in place of the DAC budget, and the input inverters
+       of DAC bits 8 and 7 are cut so that every DAC pin loads about 12 fF (design failures, entry 64)
+     - flow (wrong_pulse_ns at three corners, row wrong_sense_pulse; dn_overlap at three corners), fault
+       dn_flag_ungated
    * - R30
      - The widest pulse that the sweep prints is the reset at time zero, and the 1.4 ns pulse at the clear
        that the datasheet describes does not reach a pin
      - medium
-     - Not fixed in this release
-     - none yet
+     - The sweep watches every UP and DN pin from CAL_DONE on, prints every pulse with its bit, conversion and
+       clock edge, and ``satvo/interface.py`` judges each against its bit's code; nothing is cut. The
+       datasheet's sentence was removed
+     - flow (wrong_pulse_ns), tests of ``satvo/interface.py``
    * - R31
      - The comparator benches leave out the route estimate that the pins bench adds, no data check holds
        SAMPLE's fall after cmp_clk's rise, the clear's asynchronous arcs are not timed, and the README table
        came from a failed run
      - low
-     - Not fixed in this release
-     - none yet
+     - The route estimate is set once in ``benches/top_route.inc`` and added to both comparator outputs in
+       every bench; SAMPLE's minimum output delay is referred to cmp_clk and its margin printed at the fast
+       corner; recovery, removal and the code register's hold against the clear are printed at the three
+       corners; the sweep writes its SDF with the constraints and reads its slow value; the flow
+       configuration's comment is corrected; the README table, datasheet and curves come from one CI run
+       (entry 65)
+     - comparator_delay (capture_margin), flow (sample_margin_fast_ns, recovery, removal and clear hold
+       slacks)
    * - R32
      - A clean-clone CI on a slower 8-core machine ran the converter at ss_cold past its 20-minute time-out, so
        three rows gave no value and the trim_stuck_mid fault went uncaught, after 1 h 51 min and 415

@@ -601,3 +601,90 @@ against the model's own search, fails it in about one second of CPU with 253 fai
 to a copy of this commit, ``python3 -m satvo.controller``). The fault now fails that bench. The converter's
 offset row over three samples stays in the sign-off; it failed the same slip at 2.125 LSB on sample 1 in the
 CI run of commit d13aa89, and that catch is no longer rerun.
+
+64. DN launched from the bit's gated edge
+=========================================
+
+DN was the NOR of the bit's DAC register and a pending flag on the ungated clock, tapped ahead of the leaf
+buffers, so the flag fell about one leaf buffer and one clock gate before the register rose, and DN pulsed for
+0.34 to 0.46 ns on every bit decided one. The flag now sits beside the register on the bit's gated clock, a
+set flip-flop cleared with it by dac_on, so that DN rises one NOR after the flag falls and falls one NOR after
+the register rises on a one. Six flow runs found the sizes (routed timing at ss_n40C_1v60, each a full flow):
+
+1. register dfrtp_2, flag dfstp_2, NOR nor2_4, clock gate dlclkp_1, DN loads of 18 fF (bit 8) and 14 fF
+   (bit 7): DN's fall through the register 0.097 ns past the clock-to-DAC budget, and its rise through the
+   flag 0.040 ns past it.
+2. the input inverters of DAC bits 8 and 7 cut to 0.5/1.0 um, a quarter and a half of their second
+   inverters, so that every UP and DN pin loads about 12 fF with the route estimate, and dlclkp_2: the flag's
+   path 0.003 ns past the budget, the register's 0.058 ns. The DAC's MSB time constant rose from 0.166 ns to
+   0.244 ns (DAC bench, schematic, ss_cold), within its 0.30 ns limit; with bit 8's input inverter at
+   1.0/2.0 um it was 0.188 ns, at a 14 fF load.
+3. dlclkp_1 driving both flip-flops: its slower edge left the flag's path 0.018 ns and the register's
+   0.075 ns past the budget.
+4. nor2_8 and the register's path into DN out of the budget, since only the end of a wrong-sense overlap takes
+   it: the flag's path met the budget, but a buffer that timing-driven placement put between the register
+   and the NOR's larger input delayed the register's side, and the gate-level sweep showed 0.34 ns pulses.
+5. nor2_4 again: setup slack +0.0015 ns, but the same kind of buffer left 0.25 ns pulses.
+6. placement buffers between a DAC register and the gates it feeds removed with the port buffers: setup
+   slack +0.0065 ns, no wrong-sense pulse at any pin in the gate-level sweep at the three corners, and an
+   overlap of the two paths at DN of 0.071 ns at ss_n40C_1v60 and ss_100C_1v60 and 0.006 ns at ff_n40C_1v95
+   (routed timing without derates, between the 50 % points). The NOR's output takes 0.255 ns to rise, so it
+   does not reach its full swing in that overlap, and the library cells of the gate-level sweep pass no pulse
+   shorter than their delay.
+
+Flags on the fastest flip-flops, which have no set pin (dfxtp), would have met the budget with room, but after
+a reset entry they would hold DN high until their next clock edge, which the reset test forbids. Any DN whose
+rise waits for the register's decision ends its overlap one gate after the register, about 1.1 ns after the
+clock at ss_n40C_1v60, past the 1.05 ns budget, so the budget is not asked of that edge; the overlap itself
+is printed at each corner.
+
+65. Lesser repairs of the capture
+=================================
+
+The decision-time, trim, calibration, noise and converter benches and the model's alpha run loaded each
+comparator output with the routed cmp net alone, while the pins bench added a 10 fF route estimate to every
+other pin. The estimate is now set once, in ``benches/top_route.inc``, which the pins bench reads and every
+bench that holds the comparator adds to the routed net on both outputs. At ss_cold and 0.8 V the decision at
+0.25 mV then took 2.3797 ns in place of 2.3419 ns, and the capture margin in the new routed window is
+0.2785 ns (decision-time bench, extraction, ``signoff sim`` at ss_cold).
+
+The gate-level sweep took the middle of each SDF triple, which OpenSTA writes as the mean of the early and
+late delays, from an SDF written without the constraints. It now writes the SDF with the flow's constraints
+(output loads, input edges and derates, propagated clock) and takes the slow value, the late delay, both in
+the setup delays that it carries ahead of each register and in every delay that Icarus reads. Its DN pulse
+figure counted the first fall of DN from the unknown state at time zero as a 1.4 ns pulse; the sweep now
+watches every UP and DN pin from CAL_DONE on, prints every pulse with its bit, conversion and clock edge, and
+prints each conversion's code, and ``satvo/interface.py`` judges each pulse against the bit of that code and
+fails a conversion whose bit no pulse applied.
+
+The flow's slack runs left the asynchronous arcs off. They now also time the clear's recovery and removal at
+every register and the code register's hold against the clear of the DAC registers at the edge at which both
+happen, with the preset and clear arcs on, and print the slacks at the three corners. A minimum output delay
+of SAMPLE referred to cmp_clk holds SAMPLE's fall after cmp_clk's rise, and the flow prints its margin at the
+fast corner.
+
+66. Time reversal with the new routed table
+===========================================
+
+With the bridge table of the repaired controller, the converter at ss_cold printed d_cosim's time reversal
+message six times, first at 154.09 ns during the trim search and then once in the last cycle of every
+conversion, each time with Icarus 4 to 9 ps ahead of the analog solver, and the bench takes the message as an
+error. Truncated runs (160 ns to 300 ns, one corner each) traced it to the table alone: the old DAC input
+inverters and the old comparator load gave it too, and the old table did not. Two placements of the
+cosimulated clock were at fault:
+
+- At ff_hot the shifted clock reached Icarus 2 ps after the mid-point of cmp_clk's edge at the pins (shift
+  0.3882 ns against 0.3859 ns), inside the comparator's reset, where the analog solver rejected the step that
+  ended on the clock's event: 50 messages in 300 ns. With the old table's cmp_clk figures it gave none. Shifts
+  of 0.40, 0.42, 0.429, 0.44, 0.46 and 0.479 ns, after that edge, gave 181, 94, 34, 84, 142 and 108 messages and
+  0.43 ns none, so no place after the edge is safe.
+- At ss_cold the clock's fall reached Icarus 0.90 ns after the clk pin's, while the top plates still moved
+  after the clear of the DAC registers, and the step that ended on it was rejected in every conversion. A
+  fall 10 ps later gave no message and one 20 ps earlier gave two.
+
+The margin of the shortest bridge stage, LEAST, is now 30 ps in place of 50 ps, so that the shifted clock
+reaches Icarus ahead of cmp_clk's edge at every corner (0.8758, 0.4803 and 0.3582 ns against edges that start
+at 0.9624, 0.5095 and 0.3609 ns), and the flow fails a table in which it does not. Pin cmp still reaches
+Icarus at least 30 ps after its mid-supply crossing. The clock's fall, which only the clock gates' latches
+take, now reaches Icarus 30 ps after the clk pin's, ahead of the clear. With that table the truncated runs
+gave no message at ff_hot and tt, and the fall at ss_cold was the only one left.

@@ -45,9 +45,9 @@ export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 # Clock tree and repair
 # ------------------------------------------------------------------------------
 
-# The tree is built from pin clk alone. Each clock gate then drives its two DAC
-# registers straight, where the builder would add two levels and a delay line
-# to balance them.
+# The tree is built from pin clk alone. Each clock gate then drives its bit's
+# DAC register and DN flag straight, where the builder would add levels and a
+# delay line to balance them.
 export CTS_ARGS               = -sink_clustering_enable -repair_clock_nets -clk_nets clk
 
 export HOLD_SLACK_MARGIN      = 0.05

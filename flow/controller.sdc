@@ -75,6 +75,11 @@ set_output_delay {*}$outside -min 0 $dac_ports
 set_output_delay {*}$outside -max $status_time $status_ports
 set_output_delay {*}$outside -min 0 $status_ports
 
+# The comparator's clock is the NOR of CLK and SAMPLE, so SAMPLE falls only
+# after cmp_clk has risen at the same edge: were it to fall first, the NOR would
+# make a short evaluation at the sampling instant.
+set_output_delay {*}$comparator_clock -min 0 -add_delay [get_ports sample]
+
 # TRIM settles before the comparator integrates, which starts when cmp_clk
 # falls, and changes only once cmp_clk has risen and the comparator resets. The
 # settling time is an estimate of the one inverter by which the trim DAC's
@@ -86,13 +91,15 @@ set_output_delay {*}$comparator_clock -min 0 -add_delay $trim_ports
 # Exceptions
 # ------------------------------------------------------------------------------
 
-# UP and DN fall only when the clear reaches the DAC registers' asynchronous
-# pins, whose arcs OpenSTA leaves untimed. The clear has cycle 15 before the
-# next sample, and its delay is carried by the bridges. Each register takes cmp
-# at one gated edge between clears, so a clocked fall of UP or DN never occurs.
-set_false_path -fall_to [get_ports {up[*] dn[*]}]
+# A DAC register and its bit's flag are cleared through their asynchronous pins
+# before their bit's edge, so at a clock edge the register can only rise and the
+# flag only fall. The opposite edges reach UP and DN only through those pins.
+set_false_path -from [get_cells {up*}] -fall_to [get_ports {up[*]}]
+set_false_path -from [get_cells {unapplied*}] -fall_to [get_ports {dn[*]}]
 
-# DN rises when its bit's pending flag falls with the DAC register left at zero.
-# The register never falls at a clock edge, so its path into DN is never taken
-# and only the flag's is timed. Synthesis names the register after pin up.
+# On a decision of one, DN rises as the flag falls and falls again as the
+# register rises, a pulse of the wrong sense that the DAC must not follow. Its
+# end is not a DAC edge, so the register's path into DN leaves the budget, and
+# the flow times it against the flag's path instead (the DN overlap that the
+# flow prints at each corner), beside the gate-level sweep of every pulse.
 set_false_path -from [get_cells {up*}] -to [get_ports {dn[*]}]

@@ -99,21 +99,8 @@ foreach gate $gates {
 }
 
 # ------------------------------------------------------------------------------
-# Pending flag and SAMPLE taps
+# SAMPLE tap
 # ------------------------------------------------------------------------------
-
-# DN is a NOR of a DAC register and its bit's pending flag, one stage more than
-# UP. The flags take no decision, so they are moved ahead of the leaf buffers
-# onto the same net, and each falls about one leaf buffer earlier.
-set flags {}
-foreach instance [$block getInsts] {
-    if {[string match {pending*} [$instance getName]]
-        && [string match sky130_fd_sc_hd__dfstp_* [[$instance getMaster] getName]]} { lappend flags $instance }
-}
-if {[llength $flags] != 9} { error "expected 9 pending flags, found [llength $flags]" }
-foreach flag $flags {
-    move_tap [$flag findITerm CLK] $branch
-}
 
 # SAMPLE drives both switches' buffers and the comparator's clock NOR, the
 # largest load on a DAC pin, and its register is tapped there too. The

@@ -42,6 +42,19 @@ if {$::env(SATVO_MODE) eq "slack"} {
     set trim_ports [get_ports {trim[*]}]
     set_output_delay 0 -clock clk -clock_fall -max -reference_pin [get_ports cmp_clk] $trim_ports
     report_value trim_margin [worst_slack [find_timing_paths -to $trim_ports -path_delay max -group_path_count 12]]
+
+    # SAMPLE after cmp_clk's rise at the same edge: the worst hold slack at
+    # SAMPLE, whose constraints take cmp_clk as one of their references.
+    report_value sample_margin [worst_slack [find_timing_paths -to [get_ports sample] -path_delay min -group_path_count 10]]
+
+    # The asynchronous arcs: the clear's recovery and removal at every register,
+    # and the code register's hold against the clear of the DAC registers at the
+    # edge at which both happen.
+    sta::set_preset_clr_arcs_enabled 1
+    report_value recovery_slack [worst_slack [find_timing_paths -path_group asynchronous -path_delay max -group_path_count 1000]]
+    report_value removal_slack  [worst_slack [find_timing_paths -path_group asynchronous -path_delay min -group_path_count 1000]]
+    report_value clear_hold_slack [worst_slack [find_timing_paths -from [get_cells {dac_on*}] -to [get_cells {code*}] -path_delay min -group_path_count 100]]
+
     exit
 }
 
@@ -55,9 +68,12 @@ set_input_transition 0.10 [all_inputs]
 set_input_delay 0 -clock clk [get_ports {cmp rst_n runlen16}]
 set_output_delay 0 -clock clk [all_outputs]
 
-# A DAC register never falls at a clock edge, so its path into DN is not taken,
-# as in the flow's constraints.
-set_false_path -from [get_cells {up*}] -to [get_ports {dn[*]}]
+# At a clock edge a DAC register only rises and its flag only falls, as in the
+# flow's constraints. The register's path into DN is kept here, to be timed
+# against the flag's below.
+set_false_path -from [get_cells {up*}] -fall_to [get_ports {up[*]}]
+set_false_path -from [get_cells {up*}] -rise_to [get_ports {dn[*]}]
+set_false_path -from [get_cells {unapplied*}] -fall_to [get_ports {dn[*]}]
 
 # The loads are those of the flow's own constraints.
 set loads 0
@@ -80,6 +96,33 @@ foreach port [all_outputs] {
         report_value "output $name $edge" [expr {$period - $slack}]
     }
 }
+
+# On a one, DN rises as the bit's flag falls and falls again as the DAC
+# register rises. The widest such overlap, from the two paths' arrivals, is the
+# timed check between the register and the flag, which the flow's constraints
+# take out of the DAC budget.
+set overlap ""
+foreach port [get_ports {dn[*]}] {
+    regexp {\[(\d)\]} [get_full_name $port] - bit
+    set register ""
+    set flag ""
+    foreach cell [get_cells *] {
+        if {![string match sky130_fd_sc_hd__df* [get_property $cell ref_name]]} continue
+        set name [get_full_name $cell]
+        if {[regexp "^up\\\[$bit\\\]" $name]} { set register $cell }
+        if {[regexp "^unapplied\\\[$bit\\\]" $name]} { set flag $cell }
+    }
+    if {$register eq "" || $flag eq ""} { error "no DAC register or flag for DN bit $bit" }
+    set times {}
+    foreach {from edge} [list $register fall $flag rise] {
+        set paths [find_timing_paths -from $from -${edge}_to $port -path_delay max]
+        if {[llength $paths] == 0} { error "no $edge path to DN bit $bit" }
+        lappend times [get_property [lindex [get_property [lindex $paths 0] points] end] arrival]
+    }
+    set gap [expr {[lindex $times 0] - [lindex $times 1]}]
+    if {$overlap eq "" || $gap > $overlap} { set overlap $gap }
+}
+report_value dn_overlap $overlap
 
 # Endpoints of cmp: the decision flip-flop and the DAC registers, which drive
 # UP. Synthesis names a DAC register after the port that it drives.

@@ -58,7 +58,7 @@ module controller (
     logic [5:0] trim_held;
     logic       dac_on;
     logic [8:0] up_held;
-    logic [8:0] pending;
+    logic [8:0] unapplied;
 
     // The decision flip-flop samples pin cmp directly, with no gate ahead of it,
     // because cmp arrives late in the cycle. It alone captures bit 0 and every
@@ -204,15 +204,15 @@ module controller (
     // --------------------------------------------------------------------------
 
     // Each DAC bit has one register that takes pin cmp on D, at the edge that
-    // ends the cycle in which the bit is decided. UP is that register and DN
-    // its inverse once the bit's pending flag, cleared at the same edge, is
-    // down, and the code takes bits 9 to 1 from the same registers, so that the
-    // DAC and the code see one capture. The bit's pointer opens a clock gate for
-    // that edge alone, and the clear comes from register dac_on on the reset
-    // and set pins, so that no gate stands before D. The flag is kept inverted,
-    // so that DN is one NOR behind its falling output. When the decision is a
-    // one, DN can pulse until the register's output rises, and at the clear
-    // until the flag is set again. Bit 0 drives no capacitor pair.
+    // ends the cycle in which the bit is decided. UP is that register, and the
+    // code takes bits 9 to 1 from the same registers, so that the DAC and the
+    // code see one capture. The bit's pointer opens a clock gate for that edge
+    // alone, and the clear comes from register dac_on on the reset and set pins,
+    // so that no gate stands before D. Beside each register a flag on the same
+    // gated clock falls at that edge, and DN is the NOR of the register and the
+    // flag: both are launched from one edge, so DN rises only once the register
+    // holds a zero, and the register's rise on a one reaches the NOR about as
+    // the flag's fall does. Bit 0 drives no capacitor pair.
     logic [8:0] pointer;
     logic [8:0] dac_clock;
 
@@ -225,13 +225,10 @@ module controller (
             if (!dac_on) up_held[k] <= 1'b0;
             else         up_held[k] <= cmp;
 
+        always_ff @(posedge dac_clock[k] or negedge dac_on)
+            if (!dac_on) unapplied[k] <= 1'b1;
+            else         unapplied[k] <= 1'b0;
     end
-
-    // The pending flags take no decision, so they run on the ungated clock, and
-    // the flow taps them ahead of the leaf buffers to bring DN forward.
-    always_ff @(posedge clk or negedge dac_on)
-        if (!dac_on) pending <= 9'h1ff;
-        else         pending <= pending & ~pointer;
 
     // --------------------------------------------------------------------------
     // Outputs
@@ -242,7 +239,7 @@ module controller (
     assign cmp_clk = clk;
 
     assign up   = up_held;
-    assign dn   = ~(up_held | pending);
+    assign dn   = ~(up_held | unapplied);
     assign trim = (state == CAL_SEARCH) ? sar[9:4] : trim_held;
 
 endmodule

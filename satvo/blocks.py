@@ -255,6 +255,7 @@ def alpha_deck(corner, weights, units, bridge):
     sources = [f"v{name:<9} {name:<11} 0 pwl({pwl(points)})" for name, points in controls.items()]
     body = [".include levels.spice",
             f".include {ROOT}/benches/controller_delays.inc",
+            f".include {ROOT}/benches/top_route.inc",
             "",
             "* supplies, reference through 10 ohm",
             f"vsupply    vdd         0 {vdd}",
@@ -281,8 +282,8 @@ def alpha_deck(corner, weights, units, bridge):
             *sources,
             "",
             f"xdut vdd 0 vref inp inn clk sample short {up} {dn} t5 t4 t3 t2 t1 t0 outp outn satvo_analog",
-            "coutp      outp        0 {routed_cmp_load}",
-            "coutn      outn        0 {routed_cmp_load}",
+            "coutp      outp        0 {routed_cmp_load+top_route_estimate}",
+            "coutn      outn        0 {routed_cmp_load+top_route_estimate}",
             "",
             "* one kit unit, charged by a ramp",
             "vunit      unit        0 pwl(0 0 10n 1)",

@@ -73,6 +73,7 @@ def deck(header, netlist, inputs, process, vdd, vcm, vref):
 .include {netlist}
 .include levels.spice
 .include {ROOT}/benches/controller_bridge.inc
+.include {ROOT}/benches/top_route.inc
 
 * supplies, reference through 10 ohm
 vsupply    vdd         0 {vdd}
@@ -94,9 +95,10 @@ rinn       inn_source  inn 50
 
 xdut vdd 0 vref inp inn cmp_clk sample short {UP} {DN} {TRIMS} outp outn satvo_analog
 
-* routed load of the cmp net on both comparator outputs, from the bridges' table
-coutp      outp        0 {{routed_cmp_load}}
-coutn      outn        0 {{routed_cmp_load}}
+* routed load of the cmp net on both comparator outputs, from the bridges' table,
+* and the route estimate to the controller
+coutp      outp        0 {{routed_cmp_load+top_route_estimate}}
+coutn      outn        0 {{routed_cmp_load+top_route_estimate}}
 xcontrol clk rst_n runlen16 outp cmp_clk sample short {UP} {DN} {TRIMS} {DOUT} dvalid cal_done
 + controller_bridge supply={vdd} process={process}
 

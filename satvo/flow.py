@@ -43,8 +43,12 @@ FIGURES   = ([f"{group}_{edge}" for group in GROUPS for edge in EDGES] + ["clear
 
 # Least delay that a bridge stage is given, and the margin kept above it by the clock shift. An input reaches
 # Icarus only after its edge has passed, because the analog solver can still reject the step in which it
-# crossed, and Icarus cannot step back (d_cosim then reports a time reversal).
-LEAST          = 0.050     # ns
+# crossed, and Icarus cannot step back (d_cosim then reports a time reversal). The shifted clock must also
+# reach Icarus before the edge of the comparator's clock at the pins starts, since the analog solver rejects
+# steps often in the comparator's reset that follows it; its fall reaches Icarus LEAST after the clk pin's,
+# ahead of the clear of the DAC registers, because only the clock gates' latches take it.
+LEAST          = 0.030     # ns
+EDGE           = 0.050     # ns, the output edge of every bridge
 
 
 class FlowError(RuntimeError):
@@ -89,13 +93,19 @@ VALUE = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
 LINES = {"setup_slack":      rf"setup_slack {VALUE}",
          "hold_slack":       rf"hold_slack {VALUE}",
          "trim_margin":      rf"trim_margin {VALUE}",
+         "dn_overlap":       rf"dn_overlap {VALUE}",
+         "sample_margin":    rf"sample_margin {VALUE}",
+         "recovery_slack":   rf"recovery_slack {VALUE}",
+         "removal_slack":    rf"removal_slack {VALUE}",
+         "clear_hold_slack": rf"clear_hold_slack {VALUE}",
          "output":           rf"output (\S+) (rise|fall) {VALUE}",
          "clear":            rf"clear ((?:up|dn)\[\d\]) {VALUE}",
          "capture":          rf"capture (rise|fall) {VALUE}",
          "capture_decision": rf"capture_decision (rise|fall) {VALUE}",
          "capture_dac":      rf"capture_dac (rise|fall) {VALUE}",
          "cmp_load":         rf"cmp_load {VALUE}"}
-SLACKS = ("setup_slack", "hold_slack", "trim_margin")
+SLACKS = ("setup_slack", "hold_slack", "trim_margin", "sample_margin", "recovery_slack", "removal_slack",
+          "clear_hold_slack")
 
 
 def read_timing(text):
@@ -116,7 +126,8 @@ def read_timing(text):
 
 
 def slacks(text):
-    """Setup and hold slack and the trim margin of one corner."""
+    """Setup and hold slack, the trim margin, SAMPLE's margin after cmp_clk and the slacks of the asynchronous
+    arcs, of one corner."""
     found = read_timing(text)
     missing = [name for name in SLACKS if (name,) not in found]
     if missing:
@@ -131,6 +142,13 @@ def worse_slacks(by_corner):
     worst = {name: min(values[name] for values in by_corner.values()) for name in ("setup_slack", "hold_slack")}
     worst["trim_margin"] = min(by_corner[corner]["trim_margin"] for corner in SLOW_CORNERS)
     return worst
+
+
+def worst_pulse(by_corner):
+    """Widest wrong-sense pulse over the flow's corners, in ns; every corner must have been swept."""
+    if set(by_corner) != set(FLOW_CORNERS):
+        raise FlowError(f"pulses swept at corners {sorted(by_corner)}, not {sorted(FLOW_CORNERS)}")
+    return max(width for width, _ in by_corner.values())
 
 
 def route_violations(path):
@@ -176,6 +194,9 @@ def bridge_figures(text, period=6.25):
     if ("cmp_load",) not in found or found[("cmp_load",)] <= 0:
         raise FlowError("no routed capacitance of cmp")
     figures["cmp_load"] = found[("cmp_load",)]
+    if ("dn_overlap",) not in found:
+        raise FlowError("no overlap of the DN flag and register")
+    figures["dn_overlap"] = found[("dn_overlap",)]
     figures["shift"] = clock_shift(figures)
     return figures
 
@@ -206,6 +227,8 @@ def clock_shift(figures):
     short = [name for name, value in stages.items() if value < LEAST + 0.05]
     if short:
         raise FlowError(f"outputs {', '.join(short)} leave the clock too early for a bridge behind a shifted clock")
+    if shift > figures["clock_rise"] - EDGE / 2:
+        raise FlowError(f"the shifted clock, {shift:.4f} ns, reaches the controller inside the edge of cmp_clk")
     return shift
 
 
@@ -238,7 +261,9 @@ def table_text(by_process, cmp_load, digest):
         lines += [f".param routed_{process}_{name:<22s} = {figures[name]:.4f}n" for name in names]
         lines.append("")
     lines += ["* Routed capacitance of net cmp with its pins, the largest of the three corners",
-              f".param routed_cmp_load = {cmp_load:.4f}f", ""]
+              f".param routed_cmp_load = {cmp_load:.4f}f", "",
+              "* Least delay of a bridge stage, which the clock's fall takes",
+              f".param bridge_least = {LEAST:.4f}n", ""]
     return "\n".join(lines)
 
 
@@ -288,20 +313,37 @@ def routed_tables():
 
 def bench():
     run_flow()
-    worst = worse_slacks({name: slacks(run_timing("slack", corner)) for name, corner in FLOW_CORNERS.items()})
+    by_corner = {name: slacks(run_timing("slack", corner)) for name, corner in FLOW_CORNERS.items()}
+    worst = worse_slacks(by_corner)
     violations = route_violations(ROUTE_LOG)
     committed = DELAYS.read_text()
     tables, cmp_load = routed_tables()
     moved = drift(read_table(committed), tables)
     load_moved = load_drift(read_cmp_load(committed), cmp_load)
 
-    # Late decisions on the routed netlist at the slow bridge corner, whose window is the shortest
+    # Late decisions on the routed netlist at the slow bridge corner, whose window is the shortest, and the
+    # wrong-sense pulses at the DAC pins in the same sweep at each of the flow's corners, each across its own
+    # routed window.
     window = capture_window(tables["ss"])
-    capture_error, pulse, (_, _, steps) = interface.run(RESULTS, WORK / "interface", BRIDGE_CORNERS["ss"], window)
+    capture_error, (pulse, wrong), (_, _, steps) = interface.run(RESULTS, WORK / "interface", BRIDGE_CORNERS["ss"],
+                                                                 window)
+    pulse_by_corner = {"cold": (pulse, wrong)}
+    overlap = {"cold": tables["ss"]["dn_overlap"]}
+    for name in ("slow", "fast"):
+        corner = FLOW_CORNERS[name]
+        figures = bridge_figures(run_timing("delays", corner))
+        overlap[name] = figures["dn_overlap"]
+        _, pulse_by_corner[name], _ = interface.run(RESULTS, WORK / f"interface_{name}", corner,
+                                                    capture_window(figures))
+    widest = worst_pulse(pulse_by_corner)
 
     print(f"setup_slack_ns = {worst['setup_slack']:.4f}")
     print(f"hold_slack_ns = {worst['hold_slack']:.4f}")
     print(f"trim_margin_ns = {worst['trim_margin']:.4f}")
+    for name, values in by_corner.items():
+        for figure in ("recovery_slack", "removal_slack", "clear_hold_slack"):
+            print(f"{figure}_{name}_ns = {values[figure]:.4f}")
+    print(f"sample_margin_fast_ns = {by_corner['fast']['sample_margin']:.4f}")
     print(f"route_violations = {violations}")
     print(f"bridge_delay_drift_ns = {moved:.4f}")
     print(f"cmp_load_ff = {cmp_load:.2f}")
@@ -309,7 +351,12 @@ def bench():
     print(f"capture_window_ns = {window:.4f}")
     print(f"capture_sweep_points = {len(interface.CASES) * steps}")
     print(f"capture_error_lsb = {capture_error}")
-    print(f"dn_pulse_ns = {pulse:.3f}")
+    for name, (width, found) in pulse_by_corner.items():
+        print(f"wrong_pulse_{name}_ns = {width:.3f}")
+        print(f"wrong_pulses_{name} = {len(found)}")
+    print(f"wrong_pulse_ns = {widest:.3f}")
+    for name, value in overlap.items():
+        print(f"dn_overlap_{name}_ns = {value:.4f}")
 
 
 

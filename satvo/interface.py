@@ -29,19 +29,28 @@ class InterfaceError(RuntimeError):
 # ------------------------------------------------------------------------------
 
 def sdf_script(results, liberty, sdf):
+    """OpenSTA commands that write the routed design's SDF with the flow's constraints: the loads on the
+    outputs, the edges at the inputs and the derates, with a propagated clock."""
     return "\n".join([f"read_liberty {liberty}",
                       f"read_db {results}/6_final.odb",
                       f"read_spef {results}/6_final.spef",
-                      f"write_sdf -include_typ -no_timestamp -no_version {sdf}",
+                      f"read_sdc {results}/6_final.sdc",
+                      "set_propagated_clock [all_clocks]",
+                      f"write_sdf -no_timestamp -no_version {sdf}",
                       ""])
 
 
-def typical(triple):
-    """The typical value of an SDF triple, or its one value."""
+def slow(triple):
+    """The slow (maximum) value of an SDF triple, or its one value.
+
+    OpenSTA writes the early and late delays of the constraints' derates as the minimum and maximum, so the
+    maximum is the slowest that the flow times.
+    """
     values = [value for value in triple.split(":")]
-    chosen = values[1] if len(values) == 3 else values[0]
+    if len(values) not in (1, 3):
+        raise InterfaceError(f"unreadable SDF value {triple!r}")
     try:
-        return float(chosen)
+        return float(values[-1])
     except ValueError:
         raise InterfaceError(f"unreadable SDF value {triple!r}") from None
 
@@ -55,7 +64,7 @@ def setup_times(text):
         elif match := re.search(r"\(SETUP \((posedge|negedge) (\w+)\) \([^)]*\) \(([^)]*)\)\)", line):
             if not instance:
                 raise InterfaceError(f"setup outside a cell instance: {line.strip()}")
-            value = typical(match[3])
+            value = slow(match[3])
             if value < 0:
                 raise InterfaceError(f"{instance} has a negative setup, which no delay can carry")
             entry = setups.setdefault((instance, match[2]), [None, None])
@@ -118,8 +127,8 @@ def wire_delays(text):
     """{(instance, pin): (rise, fall)} of the INTERCONNECT entries into each cell pin, names unescaped, in ns."""
     wires = {}
     for match in re.finditer(r"^\s*\(INTERCONNECT\s+\S+\s+(\S+)/(\w+)\s+\(([^)]*)\)\s*(?:\(([^)]*)\))?\)\s*$", text, re.M):
-        rise = typical(match[3])
-        fall = typical(match[4]) if match[4] else rise
+        rise = slow(match[3])
+        fall = slow(match[4]) if match[4] else rise
         wires[(re.sub(r"\\(.)", r"\1", match[1]), match[2])] = (rise, fall)
     return wires
 
@@ -127,14 +136,21 @@ def wire_delays(text):
 def for_icarus(text, carried=()):
     """The SDF less its conditions and its INTERCONNECT entries of no more than WIRE_FLOOR.
 
-    Icarus reads the typical value of each triple, which OpenSTA leaves empty in the
-    voltage, process and temperature lines. It also cannot place a wire delay on a
+    Icarus reads the typical value of each triple, so each triple becomes its slow value, the one that the
+    setup delays take too; OpenSTA leaves the voltage, process and temperature lines empty. It also cannot place a wire delay on a
     net that is an output port, and every such wire in this design reads 1 ps at most;
     one that reads more fails the sweep.
     Escaped dots in names become underscores, as flat_names makes them. The wires into the
     pins that with_setup delays are dropped, since that delay holds them.
     """
     kept = []
+    def slowest(match):
+        if not match[3]:
+            return match[0]
+        slow(match[3])
+        return f"({match[3]}:{match[3]}:{match[3]})"
+
+    text = re.sub(r"\((-?[\d.]*):(-?[\d.]*):(-?[\d.]*)\)", slowest, text)
     for line in text.replace("\\.", "_").splitlines():
         if re.match(r"\s*\((VOLTAGE|PROCESS|TEMPERATURE)\s", line):
             continue
@@ -189,12 +205,68 @@ def ideal_code(quarters):
     return 512 + quarters // 4
 
 
-def widest_pulse(text):
-    """Widest pulse on a DN pin in the sweep, in ns; the line must be there once."""
-    found = re.findall(r"^widest dn pulse (\d+)$", text, re.M)
-    if len(found) != 1:
-        raise InterfaceError(f"the sweep reported its widest DN pulse {len(found)} times")
-    return int(found[0]) / 1000
+PULSE = re.compile(r"^pulse (up|dn) bit (\d) conversion (-?\d+) edge (\d+) start (\d+) width (\d+)$")
+CODE  = re.compile(r"^conversion (\d+) code (\d+)$")
+
+
+def pulses(text):
+    """Every pulse at a DAC pin that the sweep printed, and the code of every conversion; a garbled line fails."""
+    found, codes = [], {}
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("pulse"):
+            match = PULSE.match(line)
+            if not match:
+                raise InterfaceError(f"unparsed pulse line: {line!r}")
+            pin, bit, conversion, edge, start, width = match[1], *(int(value) for value in match.groups()[1:])
+            found.append({"pin": pin, "bit": bit, "conversion": conversion, "edge": edge, "start_ps": start,
+                          "width_ps": width})
+        elif line.startswith("conversion"):
+            match = CODE.match(line)
+            if not match:
+                raise InterfaceError(f"unparsed conversion line: {line!r}")
+            if int(match[1]) in codes:
+                raise InterfaceError(f"conversion {match[1]} reported twice")
+            codes[int(match[1])] = int(match[2])
+    if not codes:
+        raise InterfaceError("the sweep reported no conversion")
+    return found, codes
+
+
+def wrong_sense(found, codes):
+    """The pulses that drive a DAC bit against its decision, in the order found.
+
+    DAC bit k is bit k + 1 of the code. A pulse on UP of a bit decided zero, on DN of a bit decided one, in no
+    conversion with a code, or on the right pin beside a wider one in the same conversion, is of the wrong sense.
+    Every bit of every coded conversion must have been applied by exactly one pulse of the right sense.
+    """
+    wrong, applied = [], {}
+    for pulse in found:
+        code = codes.get(pulse["conversion"])
+        if code is None:
+            wrong.append(pulse)
+            continue
+        decided = code >> (pulse["bit"] + 1) & 1
+        if (pulse["pin"] == "up") != bool(decided):
+            wrong.append(pulse)
+            continue
+        applied.setdefault((pulse["conversion"], pulse["bit"]), []).append(pulse)
+    for (conversion, bit), right in applied.items():
+        right.sort(key=lambda pulse: pulse["width_ps"], reverse=True)
+        wrong += right[1:]
+    missing = [(conversion, bit) for conversion in codes for bit in range(9) if (conversion, bit) not in applied]
+    if missing:
+        conversion, bit = missing[0]
+        raise InterfaceError(f"bit {bit} of conversion {conversion} was applied by no pulse of its sense "
+                             f"({len(missing)} such bits)")
+    return wrong
+
+
+def widest_wrong(text):
+    """Widest wrong-sense pulse in ns, 0 when there is none, and the pulses of the wrong sense."""
+    wrong = wrong_sense(*pulses(text))
+    widest = max((pulse["width_ps"] for pulse in wrong), default=0)
+    return widest / 1000, wrong
 
 
 def worst_error(text, steps):
@@ -225,7 +297,7 @@ def worst_error(text, steps):
 
 def run(results, folder, corner, window):
     """Worst code error of late decisions swept across a routed capture window at one Liberty corner, in LSB,
-    the widest pulse on a DN pin in ns, and the sweep."""
+    the widest wrong-sense pulse at a DAC pin in ns with the list of such pulses, and the sweep."""
     folder, results = Path(folder).resolve(), Path(results).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     kit = Path(os.environ["PDK_ROOT"])
@@ -268,4 +340,4 @@ def run(results, folder, corner, window):
     (folder / "interface.log").write_text(output)
     if simulated.returncode != 0 or re.search(r"SDF ERROR|VPI error|Error:|WARNING(?!: \S+: TIMINGCHECK not supported)", output):
         raise InterfaceError(f"the gate-level sweep failed, see {folder / 'interface.log'}")
-    return worst_error(output, steps), widest_pulse(output), (first, step, steps)
+    return worst_error(output, steps), widest_wrong(output), (first, step, steps)

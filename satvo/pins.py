@@ -24,15 +24,26 @@ PORTS = {"cmp_clk": "clk", "sample": "sample", "short": "short",
          **{f"dn[{bit}]": f"dn{bit}" for bit in range(9)},
          **{f"trim[{bit}]": f"t{bit}" for bit in range(6)}}
 
-# No top level is drawn yet, so each net also carries this route estimate: about
-# 100 um of second metal between the controller and the analog blocks.
-ROUTE_ESTIMATE = 10e-15
+# No top level is drawn yet, so each net also carries the route estimate that
+# benches/top_route.inc sets for every bench.
+TOP_ROUTE = ROOT / "benches" / "top_route.inc"
 
 LOAD_LINE = re.compile(r"^set_load\s+-pin_load\s+(\S+)\s+\[get_ports\s+\{([^}]+)\}\]\s*$")
 
 
 class PinError(RuntimeError):
     pass
+
+
+def route_estimate(text):
+    """The route estimate in farads, set once in top_route.inc in fF."""
+    values = re.findall(r"^\.param\s+top_route_estimate\s*=\s*(\d+(?:\.\d+)?)f\s*$", text, re.M)
+    if len(values) != 1 or float(values[0]) <= 0:
+        raise PinError(f"top_route_estimate is set {len(values)} times, or not above zero")
+    return float(values[0]) * 1e-15
+
+
+ROUTE_ESTIMATE = route_estimate(TOP_ROUTE.read_text())
 
 
 # ------------------------------------------------------------------------------

@@ -7,8 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from satvo.flow import (BRIDGE_CORNERS, DELAYS, FIGURES, FlowError, bridge_figures, clock_shift, drift, load_drift,
-                        read_cmp_load, read_table, read_timing, route_violations, slacks, table_text, worse_slacks)
+from satvo.flow import (BRIDGE_CORNERS, DELAYS, FIGURES, LEAST, FlowError, bridge_figures, clock_shift, drift, load_drift,
+                        read_cmp_load, read_table, read_timing, route_violations, slacks, table_text, worse_slacks,
+                        worst_pulse)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -56,7 +57,7 @@ def test_captures_keep_their_sign_and_set_the_shift():
     assert figures["capture_decision_fall"] == pytest.approx(-0.3)
     assert figures["capture_dac_rise"] == pytest.approx(-0.2)
     assert figures["capture_dac_fall"] == pytest.approx(-0.35)
-    assert figures["shift"] == pytest.approx(0.35)
+    assert figures["shift"] == pytest.approx(0.3 + LEAST)         # the earlier capture, fall, then the margin
 
 
 @pytest.mark.parametrize("old, new", [("capture rise -0.2000", "capture rise -0.2500"),
@@ -77,20 +78,27 @@ def test_a_cmp_load_not_above_zero_fails(line):
 
 
 def test_outputs_too_close_to_the_shifted_clock_fail():
-    text = case("flow_delays.log").replace("output trim[2] rise 3.0000", "output trim[2] rise 0.4200")
+    text = case("flow_delays.log").replace("output trim[2] rise 3.0000", "output trim[2] rise 0.4000")
     with pytest.raises(FlowError, match="trim_rise"):
         bridge_figures(text)
 
 
-def test_comparator_clock_is_not_behind_the_shift():
-    text = case("flow_delays.log").replace("output cmp_clk rise 0.8000", "output cmp_clk rise 0.2000")
-    assert bridge_figures(text)["clock_rise"] == pytest.approx(0.2)
-    with pytest.raises(FlowError, match="clock_rise"):
-        bridge_figures(case("flow_delays.log").replace("output cmp_clk rise 0.8000", "output cmp_clk rise 0.0800"))
+def test_shifted_clock_reaches_the_controller_ahead_of_the_comparator_clock_edge():
+    # the shift is 0.30 + LEAST; cmp_clk's 50 ps edge must start after it
+    text = case("flow_delays.log").replace("output cmp_clk rise 0.8000", f"output cmp_clk rise {0.3 + LEAST + 0.026:.4f}")
+    assert bridge_figures(text)["clock_rise"] == pytest.approx(0.3 + LEAST + 0.026)
+    with pytest.raises(FlowError, match="edge of cmp_clk"):
+        bridge_figures(case("flow_delays.log").replace("output cmp_clk rise 0.8000",
+                                                       f"output cmp_clk rise {0.3 + LEAST + 0.024:.4f}"))
+
+
+def test_table_gives_the_least_stage_for_the_clock_fall():
+    assert f".param bridge_least = {LEAST:.4f}n" in table(bridge_figures(case("flow_delays.log")))
 
 
 @pytest.mark.parametrize("removed", ["output trim[2] fall 3.5000\n", "capture rise -0.2000\n",
-                                     "capture_dac fall -0.3500\n", "cmp_load 52.5000\n", "clear up[0] 3.0000\n"])
+                                     "capture_dac fall -0.3500\n", "cmp_load 52.5000\n", "clear up[0] 3.0000\n",
+                                     "dn_overlap 0.0400\n"])
 def test_a_missing_group_capture_load_or_clear_fails(removed):
     with pytest.raises(FlowError):
         bridge_figures(case("flow_delays.log").replace(removed, ""))
@@ -134,6 +142,31 @@ def test_trim_margin_is_the_least_of_the_slow_corners():
 def test_missing_or_garbled_slack_fails(text):
     with pytest.raises(FlowError):
         slacks(text)
+
+
+def test_asynchronous_slacks_and_sample_margin_are_read_per_corner():
+    corners = slack_cases()
+    assert corners["fast"]["sample_margin"] == pytest.approx(0.1865)
+    assert corners["cold"]["recovery_slack"] == pytest.approx(3.4)
+    assert corners["fast"]["removal_slack"] == pytest.approx(0.16)
+    assert corners["slow"]["clear_hold_slack"] == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("removed", ["sample_margin", "recovery_slack", "removal_slack", "clear_hold_slack"])
+def test_a_missing_asynchronous_slack_or_margin_fails(removed):
+    text = "\n".join(line for line in case("flow_slack_cold.log").splitlines() if not line.startswith(removed))
+    with pytest.raises(FlowError):
+        slacks(text)
+
+
+@pytest.mark.parametrize("widths", [(0.0, 0.04, 0.012), (0.012, 0.0, 0.04), (0.04, 0.012, 0.0)])
+def test_widest_pulse_over_the_corners_in_any_order(widths):
+    assert worst_pulse(dict(zip(("slow", "cold", "fast"), ((width, []) for width in widths)))) == pytest.approx(0.04)
+
+
+def test_pulses_missing_a_corner_fail():
+    with pytest.raises(FlowError):
+        worst_pulse({"slow": (0.0, []), "cold": (0.0, [])})
 
 
 @pytest.mark.parametrize("missing", ["slow", "cold", "fast"])

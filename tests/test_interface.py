@@ -51,7 +51,6 @@ def report(errors, steps=2, done=True):
         code = interface.ideal_code(quarters) + error
         lines.append(f"point {point} bit {bit} input {quarters} late {1500 + 20 * (point % steps)} code {code}")
     if done:
-        lines.append("widest dn pulse 120")
         lines.append("sweep done")
     return "\n".join(lines) + "\n"
 
@@ -150,14 +149,78 @@ def test_unfinished_sweep_fails():
         interface.worst_error(report([0] * 8, done=False), 2)
 
 
-def test_widest_pulse_is_read_in_nanoseconds():
-    assert interface.widest_pulse(report([0] * 8)) == pytest.approx(0.12)
+# ------------------------------------------------------------------------------
+# Pulses at the DAC pins
+# ------------------------------------------------------------------------------
+
+def applied(conversion, code, widths=None):
+    """One pulse of the right sense on each DAC bit of a conversion, as a sound controller makes them."""
+    widths = widths or {}
+    lines = [f"conversion {conversion} code {code}"]
+    for bit in range(9):
+        pin = "up" if code >> (bit + 1) & 1 else "dn"
+        lines.append(f"pulse {pin} bit {bit} conversion {conversion} edge {9 - bit} start {1000 * (9 - bit)} "
+                     f"width {widths.get(bit, 6000)}")
+    return lines
 
 
-@pytest.mark.parametrize("text", ["sweep done\n", "widest dn pulse 120\nwidest dn pulse 90\n", "widest dn pulse -5\n"])
-def test_missing_repeated_or_garbled_pulse_fails(text):
+def sweep_text(*extra, codes=((0, 700), (1, 300))):
+    lines = []
+    for conversion, code in codes:
+        lines += applied(conversion, code)
+    return "\n".join(lines + list(extra) + ["sweep done"]) + "\n"
+
+
+def test_sound_sweep_has_no_wrong_pulse():
+    assert interface.widest_wrong(sweep_text()) == (0, [])
+
+
+def test_dn_pulse_on_a_bit_decided_one_is_wrong_and_read_in_nanoseconds():
+    # 700 = 0b1010111100: DAC bit 8 (code bit 9) is one
+    widest, wrong = interface.widest_wrong(sweep_text("pulse dn bit 8 conversion 0 edge 1 start 50 width 340"))
+    assert widest == pytest.approx(0.340)
+    assert [(pulse["pin"], pulse["bit"]) for pulse in wrong] == [("dn", 8)]
+
+
+def test_up_pulse_on_a_bit_decided_zero_is_wrong():
+    # 300 = 0b0100101100: DAC bit 0 (code bit 1) is zero
+    widest, _ = interface.widest_wrong(sweep_text("pulse up bit 0 conversion 1 edge 9 start 50 width 40"))
+    assert widest == pytest.approx(0.040)
+
+
+@pytest.mark.parametrize("first, second", [(120, 45), (45, 120)])
+def test_widest_of_unequal_wrong_pulses_in_either_order(first, second):
+    widest, wrong = interface.widest_wrong(sweep_text(f"pulse dn bit 8 conversion 0 edge 1 start 50 width {first}",
+                                                     f"pulse up bit 0 conversion 1 edge 9 start 50 width {second}"))
+    assert widest == pytest.approx(0.120)
+    assert len(wrong) == 2
+
+
+def test_second_pulse_of_the_right_sense_is_wrong():
+    # the narrower of two DN pulses on a bit decided zero is a dropout
+    widest, _ = interface.widest_wrong(sweep_text("pulse dn bit 0 conversion 0 edge 9 start 50 width 70"))
+    assert widest == pytest.approx(0.070)
+
+
+def test_pulse_outside_any_coded_conversion_is_wrong_however_long():
+    widest, _ = interface.widest_wrong(sweep_text("pulse dn bit 3 conversion -1 edge 2 start 50 width 1600"))
+    assert widest == pytest.approx(1.600)
+
+
+def test_bit_never_applied_fails():
+    lines = applied(0, 700)
+    lines = [line for line in lines if "bit 4 " not in line]
     with pytest.raises(InterfaceError):
-        interface.widest_pulse(text)
+        interface.widest_wrong("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("text", ["sweep done\n",
+                                  "conversion 0 code 700\nconversion 0 code 700\n",
+                                  "conversion 0 code seven\n",
+                                  "conversion 0 code 700\npulse dn bit 8 conversion 0 width 340\n"])
+def test_missing_repeated_or_garbled_report_fails(text):
+    with pytest.raises(InterfaceError):
+        interface.widest_wrong(text)
 
 
 # ------------------------------------------------------------------------------
@@ -185,8 +248,19 @@ endmodule
 """
 
 
-def test_setup_times_take_the_typical_value_of_each_edge():
-    assert interface.setup_times(TIMED) == {("dn[0]$_DFF_PN0_", "D"): (0.111, 0.323)}
+def test_setup_times_take_the_slow_value_of_each_edge():
+    assert interface.setup_times(TIMED) == {("dn[0]$_DFF_PN0_", "D"): (0.118, 0.330)}
+
+
+def test_every_triple_becomes_its_slow_value_for_icarus():
+    text = interface.for_icarus(TIMED)
+    assert "(0.118:0.118:0.118)" in text and "(0.330:0.330:0.330)" in text
+    assert "0.104" not in text and "0.111" not in text
+
+
+def test_garbled_triple_fails():
+    with pytest.raises(InterfaceError):
+        interface.slow("0.1:0.2")
 
 
 @pytest.mark.parametrize("old, new", [("(0.104:0.111:0.118)", "(-0.1:-0.1:-0.1)"),

@@ -95,3 +95,14 @@ def test_worst_ratio_finds_the_short_port_in_either_order():
     assert ratio == pytest.approx((20e-15 + pins.ROUTE_ESTIMATE) / (5e-15 + pins.ROUTE_ESTIMATE))
     measured["up[8]"], measured["dn[0]"] = 5e-15, 20e-15
     assert pins.worst_ratio(measured, committed)[1] == "dn[0]"
+
+
+def test_route_estimate_is_read_in_farads():
+    assert pins.route_estimate("* note\n.param top_route_estimate = 12.5f\n") == pytest.approx(12.5e-15)
+
+
+@pytest.mark.parametrize("text", ["", ".param top_route_estimate = 10f\n.param top_route_estimate = 10f\n",
+                                  ".param top_route_estimate = 10p\n", ".param top_route_estimate = 0f\n"])
+def test_missing_repeated_or_garbled_route_estimate_fails(text):
+    with pytest.raises(pins.PinError):
+        pins.route_estimate(text)

@@ -109,19 +109,42 @@ module interface_tb;
     end
 
     // --------------------------------------------------------------------------
-    // Pulses on DN
+    // Pulses on UP and DN
     // --------------------------------------------------------------------------
 
-    // DN can rise as its bit's pending flag falls and fall again as the DAC register
-    // takes a one. The widest such pulse, under a quarter period, is reported.
-    int widest_pulse = 0;
+    // From CAL_DONE on, every pulse at a DAC pin is printed with its bit, the
+    // conversion in which it rose, the clock edges since SAMPLE fell in that
+    // conversion, and its width; each conversion's code is printed too, and
+    // interface.py judges every pulse against the bit of that code. A pin that
+    // is high when CAL_DONE rises counts from there.
+    int edges_in = 0;
 
-    for (genvar k = 0; k < 9; k++) begin : dn_watch
-        int rose_at = 0;
-        always @(posedge dn[k]) rose_at = $time;
-        always @(negedge dn[k])
-            if ($time - rose_at < PERIOD_PS / 4 && $time - rose_at > widest_pulse)
-                widest_pulse = $time - rose_at;
+    always @(posedge clk) edges_in++;
+
+    for (genvar k = 0; k < 9; k++) begin : pin_watch
+        longint up_rose = -1, dn_rose = -1;
+        int     up_conversion, up_edge, dn_conversion, dn_edge;
+
+        always @(posedge cal_done) begin
+            if (up[k] === 1'b1) begin up_rose = $time; up_conversion = conversion; up_edge = edges_in; end
+            if (dn[k] === 1'b1) begin dn_rose = $time; dn_conversion = conversion; dn_edge = edges_in; end
+        end
+        always @(posedge up[k]) if (cal_done) begin
+            up_rose = $time; up_conversion = conversion; up_edge = edges_in;
+        end
+        always @(negedge up[k]) if (cal_done && up_rose >= 0) begin
+            $display("pulse up bit %0d conversion %0d edge %0d start %0d width %0d", k, up_conversion, up_edge,
+                     up_rose, $time - up_rose);
+            up_rose = -1;
+        end
+        always @(posedge dn[k]) if (cal_done) begin
+            dn_rose = $time; dn_conversion = conversion; dn_edge = edges_in;
+        end
+        always @(negedge dn[k]) if (cal_done && dn_rose >= 0) begin
+            $display("pulse dn bit %0d conversion %0d edge %0d start %0d width %0d", k, dn_conversion, dn_edge,
+                     dn_rose, $time - dn_rose);
+            dn_rose = -1;
+        end
     end
 
     // --------------------------------------------------------------------------
@@ -130,17 +153,19 @@ module interface_tb;
 
     always @(negedge sample) if (cal_done) begin
         conversion++;
+        edges_in = 0;
         forced = 1'b0;
         schedule(conversion);
     end
 
     always @(posedge dvalid) begin
         #(PERIOD_PS / 4);
+        if (conversion >= 0)
+            $display("conversion %0d code %0d", conversion, dout);
         if (label >= 0)
             $display("point %0d bit %0d input %0d late %0d code %0d", label, case_bit(label / STEPS),
                      vin_q, late_ps, dout);
         if (conversion >= WARM_UP + CASES * STEPS) begin
-            $display("widest dn pulse %0d", widest_pulse);
             $display("sweep done");
             $finish;
         end

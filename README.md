@@ -121,8 +121,8 @@ during calibration, so the working common mode must be applied before RST_N is r
 cycles follow, and DVALID strobes for one cycle when DOUT changes. Each DAC bit has one register, clocked
 through a clock gate at the edge that ends its bit's cycle, which takes the comparator's decision, drives UP
 and holds that bit of the code, so that a late decision is recorded as it is applied. DN is the NOR of that
-register and the bit's pending flag. Bit 0 and the trim trials come from the decision flip-flop. The
-comparator is clocked from the controller's output cmp_clk, a leaf of the same clock tree as the registers,
+register and a flag on the same gated clock, which falls at the same edge, so that DN rises only on a zero.
+Bit 0 and the trim trials come from the decision flip-flop. The comparator is clocked from the controller's output cmp_clk, a leaf of the same clock tree as the registers,
 so that the tree's insertion delay cancels, and it is held in reset while SAMPLE is high, so that it makes no
 clock edge while the switches open. The datasheet (`doc/datasheet.rst`) gives pins, operating
 conditions, calibration and the characteristics.
@@ -141,7 +141,7 @@ simulates its extraction. The table lists the sources.
 | comparator layout | `design/comparator_layout.tcl` | Magic script with the kit's device generators |
 | satvo_analog | `design/satvo_analog.sch` | two switches, DAC and comparator |
 | controller | `rtl/controller.sv` | SAR sequencer and trim search, cosimulated through `rtl/controller_cosim.sv`; the library clock gate is simulated by `rtl/clock_gate_model.sv` |
-| controller flow | `flow/` | ORFS configuration, constraints, analog output loads and the steps that join cmp_clk, the clock gates, the pending flags and SAMPLE to the clock tree |
+| controller flow | `flow/` | ORFS configuration, constraints, analog output loads and the steps that join cmp_clk, the clock gates and SAMPLE to the clock tree and size the DAC bits' registers, flags and NORs |
 | model | `satvo/model.py` and its parts | sampling, DAC, comparator, SAR and trim search, spectrum, linearity, erf fit |
 
 Benches are ngspice decks in `benches/`. The converter, model, pins, switch, controller and flow benches are
