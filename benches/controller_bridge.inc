@@ -10,8 +10,10 @@
 * each output stage is shorter by the same amount, so that pin cmp can reach
 * the registers after the edge at the clk pin, as it does through the tree. A
 * decision that misses the capture time is taken one cycle later. The clock's
-* fall, which only the clock gates' latches take, reaches the controller soon
-* after the clk pin's, where the analog side is quiet. cmp_clk is
+* fall, which only the clock gates' latches take, reaches the controller one
+* least stage later than its rise does, but a least stage ahead of the start
+* of cmp_clk's falling edge. Both edges thus reach it ahead of the comparator's
+* own, in whose reset and evaluation the analog solver rejects steps most often. cmp_clk is
 * the clock itself, so its bridge starts at the clk pin, ahead of the shift.
 * UP and DN rise at a clock edge and fall only through the clear.
 *
@@ -57,7 +59,8 @@ aclock  [clk] [logic_clk] clock_pin
 ainput  [clk rst_n runlen16] [pin_clk logic_rst_n logic_runlen16] input_pin
 adecide [cmp] [logic_cmp] decision_pin
 
-.model clock_pin    adc_bridge in_low={supply / 2} in_high={supply / 2} rise_delay={shift} fall_delay={bridge_least}
+.model clock_pin    adc_bridge in_low={supply / 2} in_high={supply / 2} rise_delay={shift}
++ fall_delay={min(shift + bridge_least, clock_fall - edge / 2 - bridge_least)}
 .model input_pin    adc_bridge in_low={supply / 2} in_high={supply / 2} rise_delay={step} fall_delay={step}
 .model decision_pin adc_bridge in_low={supply / 2} in_high={supply / 2}
 + rise_delay={capture_rise + shift} fall_delay={capture_fall + shift}

@@ -685,6 +685,9 @@ cosimulated clock were at fault:
 The margin of the shortest bridge stage, LEAST, is now 30 ps in place of 50 ps, so that the shifted clock
 reaches Icarus ahead of cmp_clk's edge at every corner (0.8758, 0.4803 and 0.3582 ns against edges that start
 at 0.9624, 0.5095 and 0.3609 ns), and the flow fails a table in which it does not. Pin cmp still reaches
-Icarus at least 30 ps after its mid-supply crossing. The clock's fall, which only the clock gates' latches
-take, now reaches Icarus 30 ps after the clk pin's, ahead of the clear. With that table the truncated runs
-gave no message at ff_hot and tt, and the fall at ss_cold was the only one left.
+Icarus at least 30 ps after its mid-supply crossing. With the clock's fall at the same shift, ss_cold still
+met the message at 272.8 ns; with the fall 30 ps after the clk pin's it met it at 115.7 ns, where the trim
+outputs switch next to the clock's fall; with the fall one LEAST after the shift (0.9058 ns at ss_cold, the one
+fall delay of four tried there that gave no message) ff_hot met it twice, at 409.8 ns and 909.8 ns, inside
+cmp_clk's falling edge. The fall now reaches Icarus one LEAST after the shift but one LEAST ahead of the start
+of cmp_clk's falling edge, whichever is earlier (0.9058, 0.4992 and 0.3391 ns at ss_cold, tt and ff_hot).
