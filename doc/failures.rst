@@ -684,10 +684,23 @@ cosimulated clock were at fault:
 
 The margin of the shortest bridge stage, LEAST, is now 30 ps in place of 50 ps, so that the shifted clock
 reaches Icarus ahead of cmp_clk's edge at every corner (0.8758, 0.4803 and 0.3582 ns against edges that start
-at 0.9624, 0.5095 and 0.3609 ns), and the flow fails a table in which it does not. Pin cmp still reaches
+at 0.9624, 0.5095 and 0.3609 ns), and the table generator refuses a table in which it does not. Pin cmp still reaches
 Icarus at least 30 ps after its mid-supply crossing. With the clock's fall at the same shift, ss_cold still
 met the message at 272.8 ns; with the fall 30 ps after the clk pin's it met it at 115.7 ns, where the trim
 outputs switch next to the clock's fall; with the fall one LEAST after the shift (0.9058 ns at ss_cold, the one
 fall delay of four tried there that gave no message) ff_hot met it twice, at 409.8 ns and 909.8 ns, inside
 cmp_clk's falling edge. The fall now reaches Icarus one LEAST after the shift but one LEAST ahead of the start
 of cmp_clk's falling edge, whichever is earlier (0.9058, 0.4992 and 0.3391 ns at ss_cold, tt and ff_hot).
+
+67. Planted split capture stopped the flow bench
+================================================
+
+In the first CI run of the repaired controller (commit 2352f93), the planted split capture stopped the flow
+bench before its sweep, so the fault counted as uncaught: with the code taken from the decision flip-flop no
+path joins the clear to the code registers, and the new hold report found none. The report now gives the count
+of such paths and the slack only where there is one. The same copy then stopped on the check that the shifted
+clock reaches the controller ahead of cmp_clk's edge, which belongs to the table that the bridges take; it now
+runs where the table is written and in the test of the committed table, and a fresh route that moves the
+figures fails the drift row. The sweep's judge also stopped on a bit that the code recorded against the pulse
+that drove it, which is the split capture itself; such a pulse now counts as one of the wrong sense. The copy
+then gave a capture error of 512 LSB and a widest wrong-sense pulse of 56.6 ns.

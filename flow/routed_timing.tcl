@@ -53,7 +53,10 @@ if {$::env(SATVO_MODE) eq "slack"} {
     sta::set_preset_clr_arcs_enabled 1
     report_value recovery_slack [worst_slack [find_timing_paths -path_group asynchronous -path_delay max -group_path_count 1000]]
     report_value removal_slack  [worst_slack [find_timing_paths -path_group asynchronous -path_delay min -group_path_count 1000]]
-    report_value clear_hold_slack [worst_slack [find_timing_paths -from [get_cells {dac_on*}] -to [get_cells {code*}] -path_delay min -group_path_count 100]]
+    # A code that does not take the DAC registers has no such race, and no path.
+    set clear_paths [find_timing_paths -from [get_cells {dac_on*}] -to [get_cells {code*}] -path_delay min -group_path_count 100]
+    puts "clear_hold_paths [llength $clear_paths]"
+    if {[llength $clear_paths]} { report_value clear_hold_slack [worst_slack $clear_paths] }
 
     exit
 }

@@ -45,7 +45,7 @@ FIGURES   = ([f"{group}_{edge}" for group in GROUPS for edge in EDGES] + ["clear
 # Icarus only after its edge has passed, because the analog solver can still reject the step in which it
 # crossed, and Icarus cannot step back (d_cosim then reports a time reversal). The shifted clock must also
 # reach Icarus before the edge of the comparator's clock at the pins starts, since the analog solver rejects
-# steps often in the comparator's reset that follows it. Its fall, which only the clock gates' latches take,
+# steps often in the comparator's reset that follows it (make bridge-delays checks it). Its fall, which only the clock gates' latches take,
 # reaches Icarus LEAST after the shift, but LEAST ahead of the start of cmp_clk's falling edge (the bridges).
 LEAST          = 0.030     # ns
 EDGE           = 0.050     # ns, the output edge of every bridge
@@ -98,14 +98,14 @@ LINES = {"setup_slack":      rf"setup_slack {VALUE}",
          "recovery_slack":   rf"recovery_slack {VALUE}",
          "removal_slack":    rf"removal_slack {VALUE}",
          "clear_hold_slack": rf"clear_hold_slack {VALUE}",
+         "clear_hold_paths": r"clear_hold_paths (\d+)",
          "output":           rf"output (\S+) (rise|fall) {VALUE}",
          "clear":            rf"clear ((?:up|dn)\[\d\]) {VALUE}",
          "capture":          rf"capture (rise|fall) {VALUE}",
          "capture_decision": rf"capture_decision (rise|fall) {VALUE}",
          "capture_dac":      rf"capture_dac (rise|fall) {VALUE}",
          "cmp_load":         rf"cmp_load {VALUE}"}
-SLACKS = ("setup_slack", "hold_slack", "trim_margin", "sample_margin", "recovery_slack", "removal_slack",
-          "clear_hold_slack")
+SLACKS = ("setup_slack", "hold_slack", "trim_margin", "sample_margin", "recovery_slack", "removal_slack")
 
 
 def read_timing(text):
@@ -127,12 +127,18 @@ def read_timing(text):
 
 def slacks(text):
     """Setup and hold slack, the trim margin, SAMPLE's margin after cmp_clk and the slacks of the asynchronous
-    arcs, of one corner."""
+    arcs, of one corner. The code register's hold against the clear is None where no path joins them, as in a
+    code that does not take the DAC registers; a count of such paths must be given, and a slack if it is not 0."""
     found = read_timing(text)
     missing = [name for name in SLACKS if (name,) not in found]
     if missing:
         raise FlowError(f"no {' or '.join(missing)} in the timing report")
-    return {name: found[(name,)] for name in SLACKS}
+    result = {name: found[(name,)] for name in SLACKS}
+    paths = found.get(("clear_hold_paths",))
+    if paths is None or (paths > 0) != (("clear_hold_slack",) in found):
+        raise FlowError("the report gives no count of clear-to-code paths, or no slack beside a count above 0")
+    result["clear_hold_slack"] = found[("clear_hold_slack",)] if paths else None
+    return result
 
 
 def worse_slacks(by_corner):
@@ -227,9 +233,18 @@ def clock_shift(figures):
     short = [name for name, value in stages.items() if value < LEAST + 0.05]
     if short:
         raise FlowError(f"outputs {', '.join(short)} leave the clock too early for a bridge behind a shifted clock")
-    if shift > figures["clock_rise"] - EDGE / 2:
-        raise FlowError(f"the shifted clock, {shift:.4f} ns, reaches the controller inside the edge of cmp_clk")
     return shift
+
+
+def clock_ahead(figures):
+    """The shifted clock reaches the cosimulated controller before cmp_clk's edge at the pins starts.
+
+    The table that the converter's bridges take must hold to it; the flow bench only compares a fresh route with
+    that table, so a design that moves the figures fails its drift row instead.
+    """
+    if figures["shift"] > figures["clock_rise"] - EDGE / 2:
+        raise FlowError(f"the shifted clock, {figures['shift']:.4f} ns, reaches the controller inside the edge of "
+                        f"cmp_clk, which starts at {figures['clock_rise'] - EDGE / 2:.4f} ns")
 
 
 # ------------------------------------------------------------------------------
@@ -342,7 +357,8 @@ def bench():
     print(f"trim_margin_ns = {worst['trim_margin']:.4f}")
     for name, values in by_corner.items():
         for figure in ("recovery_slack", "removal_slack", "clear_hold_slack"):
-            print(f"{figure}_{name}_ns = {values[figure]:.4f}")
+            if values[figure] is not None:
+                print(f"{figure}_{name}_ns = {values[figure]:.4f}")
     print(f"sample_margin_fast_ns = {by_corner['fast']['sample_margin']:.4f}")
     print(f"route_violations = {violations}")
     print(f"bridge_delay_drift_ns = {moved:.4f}")
@@ -363,6 +379,8 @@ def bench():
 def write(path):
     run_flow()
     tables, cmp_load = routed_tables()
+    for figures in tables.values():
+        clock_ahead(figures)
     Path(path).write_text(table_text(tables, cmp_load, source_digest()))
 
 

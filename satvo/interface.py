@@ -237,11 +237,13 @@ def wrong_sense(found, codes):
     """The pulses that drive a DAC bit against its decision, in the order found.
 
     DAC bit k is bit k + 1 of the code. A pulse on UP of a bit decided zero, on DN of a bit decided one, in no
-    conversion with a code, or on the right pin beside a wider one in the same conversion, is of the wrong sense.
-    Every bit of every coded conversion must have been applied by exactly one pulse of the right sense.
+    conversion with a code, or on the right pin beside a wider one in the same conversion, is of the wrong sense;
+    so a bit applied against the code that records it shows as a wrong pulse. Every bit of every coded
+    conversion must have been driven by some pulse, or the sweep did not watch its pins.
     """
-    wrong, applied = [], {}
+    wrong, applied, driven = [], {}, set()
     for pulse in found:
+        driven.add((pulse["conversion"], pulse["bit"]))
         code = codes.get(pulse["conversion"])
         if code is None:
             wrong.append(pulse)
@@ -254,11 +256,10 @@ def wrong_sense(found, codes):
     for (conversion, bit), right in applied.items():
         right.sort(key=lambda pulse: pulse["width_ps"], reverse=True)
         wrong += right[1:]
-    missing = [(conversion, bit) for conversion in codes for bit in range(9) if (conversion, bit) not in applied]
+    missing = [(conversion, bit) for conversion in codes for bit in range(9) if (conversion, bit) not in driven]
     if missing:
         conversion, bit = missing[0]
-        raise InterfaceError(f"bit {bit} of conversion {conversion} was applied by no pulse of its sense "
-                             f"({len(missing)} such bits)")
+        raise InterfaceError(f"bit {bit} of conversion {conversion} was driven by no pulse ({len(missing)} such bits)")
     return wrong
 
 

@@ -9,7 +9,7 @@ import pytest
 
 from satvo.flow import (BRIDGE_CORNERS, DELAYS, FIGURES, LEAST, FlowError, bridge_figures, clock_shift, drift, load_drift,
                         read_cmp_load, read_table, read_timing, route_violations, slacks, table_text, worse_slacks,
-                        worst_pulse)
+                        worst_pulse, clock_ahead)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -86,10 +86,11 @@ def test_outputs_too_close_to_the_shifted_clock_fail():
 def test_shifted_clock_reaches_the_controller_ahead_of_the_comparator_clock_edge():
     # the shift is 0.30 + LEAST; cmp_clk's 50 ps edge must start after it
     text = case("flow_delays.log").replace("output cmp_clk rise 0.8000", f"output cmp_clk rise {0.3 + LEAST + 0.026:.4f}")
-    assert bridge_figures(text)["clock_rise"] == pytest.approx(0.3 + LEAST + 0.026)
+    clock_ahead(bridge_figures(text))
+    late = bridge_figures(case("flow_delays.log").replace("output cmp_clk rise 0.8000",
+                                                          f"output cmp_clk rise {0.3 + LEAST + 0.024:.4f}"))
     with pytest.raises(FlowError, match="edge of cmp_clk"):
-        bridge_figures(case("flow_delays.log").replace("output cmp_clk rise 0.8000",
-                                                       f"output cmp_clk rise {0.3 + LEAST + 0.024:.4f}"))
+        clock_ahead(late)
 
 
 def test_table_gives_the_least_stage_for_the_clock_fall():
@@ -152,7 +153,13 @@ def test_asynchronous_slacks_and_sample_margin_are_read_per_corner():
     assert corners["slow"]["clear_hold_slack"] == pytest.approx(2.5)
 
 
-@pytest.mark.parametrize("removed", ["sample_margin", "recovery_slack", "removal_slack", "clear_hold_slack"])
+def test_a_code_that_takes_no_dac_register_has_no_clear_race():
+    text = "\n".join(line for line in case("flow_slack_cold.log").splitlines() if not line.startswith("clear_hold"))
+    assert slacks(text + "\nclear_hold_paths 0\n")["clear_hold_slack"] is None
+
+
+@pytest.mark.parametrize("removed", ["sample_margin", "recovery_slack", "removal_slack", "clear_hold_slack",
+                                     "clear_hold_paths"])
 def test_a_missing_asynchronous_slack_or_margin_fails(removed):
     text = "\n".join(line for line in case("flow_slack_cold.log").splitlines() if not line.startswith(removed))
     with pytest.raises(FlowError):
@@ -252,4 +259,5 @@ def test_committed_table_is_complete_and_its_shift_fits_the_bridges():
     for process, figures in read_table(text).items():
         assert set(figures) == set(FIGURES) | {"shift"}
         assert clock_shift(figures) == pytest.approx(figures["shift"], abs=1e-3), process
+        clock_ahead(figures)
     assert read_cmp_load(text) > 0

@@ -207,7 +207,16 @@ def test_pulse_outside_any_coded_conversion_is_wrong_however_long():
     assert widest == pytest.approx(1.600)
 
 
-def test_bit_never_applied_fails():
+def test_bit_applied_against_its_code_is_a_wrong_pulse():
+    # code 700 records DAC bit 8 as one, but DN drove it for the rest of the conversion
+    lines = [line for line in applied(0, 700) if "bit 8 " not in line]
+    lines.append("pulse dn bit 8 conversion 0 edge 1 start 50 width 5900")
+    widest, wrong = interface.widest_wrong("\n".join(lines) + "\n")
+    assert widest == pytest.approx(5.9)
+    assert [(pulse["pin"], pulse["bit"]) for pulse in wrong] == [("dn", 8)]
+
+
+def test_bit_never_driven_fails():
     lines = applied(0, 700)
     lines = [line for line in lines if "bit 4 " not in line]
     with pytest.raises(InterfaceError):
