@@ -196,7 +196,7 @@ simulation is noiseless.
 
 .. characteristics begin
 
-Figures from the CI run of commit d13aa89 (.ci/run on a clean clone with an empty HOME, signoff run signoff/satvo.toml, verdict OPEN with only listed rows, every planted fault caught), written by doc/datasheet_table.py.
+Figures from the CI run of commit 73fc497 (.ci/run on a clean clone with an empty HOME, signoff run signoff/satvo.toml, verdict OPEN with only listed rows, every planted fault caught), written by doc/datasheet_table.py.
 
 .. list-table::
    :header-rows: 1
@@ -210,9 +210,9 @@ Figures from the CI run of commit d13aa89 (.ci/run on a clean clone with an empt
      - Unit
      - Source
    * - Comparator decision time at 1 mV overdrive about its trip point, extracted once drawn
-     - 1.049
-     - 1.385
-     - 2.114
+     - 1.069
+     - 1.404
+     - 2.152
      - at most 3
      - ns
      - extracted
@@ -287,30 +287,30 @@ Figures from the CI run of commit d13aa89 (.ci/run on a clean clone with an empt
      - %
      - extracted comparator, schematic switches and DAC
    * - Analog supply current at 10 MS/s, reference and logic excluded
-     - 75.1
-     - 75.1
-     - 75.1
+     - 76.17
+     - 76.17
+     - 76.17
      - at most 150
      - uA
      - extracted comparator, schematic switches and DAC
    * - Reference charge per conversion (reported)
-     - 1.17
-     - 1.502
-     - 1.904
+     - 1.174
+     - 1.501
+     - 1.89
      - reported (stretch)
      - pC
      - extracted comparator, schematic switches and DAC
    * - SNDR near Nyquist on the model, parameters from block simulations at the same corner
      - 60.97
-     - 61.13
-     - 61.13
+     - 61.12
+     - 61.12
      - at least 56
      - dB
      - model, block runs at the corner
    * - SNDR near Nyquist on the model, stretch goal
      - 60.97
-     - 61.13
-     - 61.13
+     - 61.12
+     - 61.12
      - at least 58 (stretch)
      - dB
      - model, block runs at the corner
@@ -336,16 +336,16 @@ Figures from the CI run of commit d13aa89 (.ci/run on a clean clone with an empt
      - 
      - RTL in Icarus
    * - Worst setup slack of the routed controller, slow and fast corners
-     - 0.0898
-     - 0.0898
-     - 0.0898
+     - 0.0065
+     - 0.0065
+     - 0.0065
      - at least 0
      - ns
      - routed controller
    * - Worst hold slack of the routed controller, slow and fast corners
-     - 0.0828
-     - 0.0828
-     - 0.0828
+     - 0.1163
+     - 0.1163
+     - 0.1163
      - at least 0
      - ns
      - routed controller
@@ -357,16 +357,16 @@ Figures from the CI run of commit d13aa89 (.ci/run on a clean clone with an empt
      - 
      - routed controller
    * - Comparator decision time at 0.25 mV overdrive about its trip point
-     - 2.072
+     - 2.11
      - 
-     - 2.342
+     - 2.38
      - at most 2.5
      - ns
      - extracted
    * - Routed capture window less the decision time at 0.25 mV, the window running from the fall of cmp_clk to the capture of cmp at the next edge
-     - 0.2845
+     - 0.2785
      - 
-     - 0.5539
+     - 0.5484
      - at least 0
      - ns
      - extracted
@@ -413,9 +413,9 @@ Figures from the CI run of commit d13aa89 (.ci/run on a clean clone with an empt
      - 
      - schematic
    * - Equivalent time constant of the MSB step, from the UP[8] edge to 0.5 LSB
-     - 0.09695
-     - 0.1219
-     - 0.1658
+     - 0.1244
+     - 0.1498
+     - 0.2443
      - at most 0.3
      - ns
      - schematic
@@ -448,9 +448,9 @@ Figures from the CI run of commit d13aa89 (.ci/run on a clean clone with an empt
      - 
      - extracted comparator, schematic switches and DAC
    * - Array share of the top-plate capacitance with the drawn comparator clocked as in the converter
-     - 0.955
-     - 0.9627
-     - 0.9696
+     - 0.9548
+     - 0.9625
+     - 0.9695
      - at least 0.937
      - 
      - block run, extracted comparator, schematic switches and DAC
@@ -475,8 +475,26 @@ Figures from the CI run of commit d13aa89 (.ci/run on a clean clone with an empt
      - at most 1
      - LSB
      - routed controller, gate level with its SDF
+   * - Widest pulse of the wrong sense at any UP or DN pin from CAL_DONE on, gate-level sweep of the routed netlist at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95
+     - 0
+     - 0
+     - 0
+     - at most 0.05
+     - ns
+     - routed controller
 
 .. characteristics end
+
+UP and DN are launched from the edge at which their bit is decided, and the gate-level sweep of the routed
+controller showed no pulse of the wrong sense at any DAC pin at ss_100C_1v60, ss_n40C_1v60 or ff_n40C_1v95
+(the flow bench of the same run). In the routed timing the flag's rise of DN and the register's fall of it on
+a decision of one overlap by 0.071 ns at the slow corners, between their 50 % points, in which the NOR's
+0.255 ns rise does not reach its full swing. Before this release DN pulsed for 0.34 ns to 0.46 ns on every bit
+decided one; the cosimulated converter never showed those pulses, and its figures moved little with the
+repair: supply current 75.1 uA before and 76.2 uA after at tt, reference charge per conversion 1.502 pC before
+and 1.501 pC after at tt, 1.904 pC and 1.890 pC at ss_cold, 1.170 pC and 1.174 pC at ff_hot (CI runs of
+commits d13aa89 and 73fc497). A 0.34 ns DN pulse on the MSB drew 0.689 pC from VREF for that step in place of
+0.247 pC in a schematic DAC deck at ss, -40 °C and 1.7 V (design review, R29), which the repair removes.
 
 One project row is not met. The offset after a trim at one end of the common-mode range, measured at the
 other, reaches 1.57 mV at tt (sample 13) against 1.5 mV, so the working common mode must be the one applied
@@ -484,18 +502,18 @@ during calibration. A late comparator decision costs at most 1 LSB on the routed
 ss_n40C_1v60), and the 0.25 mV decision leaves at least 0.28 ns of the routed capture window at ss_cold.
 
 The model's long records (65536-point spectrum, DNL and INL from a ramp, residual offset over 1000 mismatch
-draws) give SNDR of 60.8 dB to 61.1 dB, DNL within 0.16 LSB, INL within 0.19 LSB and no residual offset
-beyond 1.15 mV with runs of sixteen. They are recorded in ``doc/records.rst``.
+draws) give SNDR of 60.87 dB to 61.09 dB, DNL within 0.16 LSB, INL within 0.20 LSB and no residual offset
+beyond 1.10 mV with runs of sixteen; with runs of one, one draw of 1000 at ff_hot ends 1.515 mV from zero. They are recorded in ``doc/records.rst``.
 
 7. Curves
 =========
 
-The curves below were drawn by ``doc/plots.py`` (``make plots``) from the CI run of commit 7cfe0bf and from
-the model records of ``doc/records.rst``, which take their parameters from the same run. They were not drawn
-again for this release, whose comparator clock hold, output load and sampling switch differ from that run.
+The curves below were drawn by ``doc/plots.py`` (``make plots``) from the CI run of commit 73fc497 and from
+the model records of ``doc/records.rst``, which take their parameters from the same run.
 
-The trim characteristic gives the comparator's trip point at each of the 64 trim codes at 0.9 V common mode
-(extracted comparator, no mismatch).
+The trim characteristic gives the comparator's trip point at 0.9 V common mode (extracted comparator, no
+mismatch) at each of the 64 trim codes at tt, and at the codes on both sides of each carry at ss_cold and
+ff_hot, which are the codes that the trim bench runs there.
 
 .. image:: trim_characteristic.png
 

@@ -136,9 +136,11 @@ comparator runs were made. Five more cases were found. They are listed below wit
        was -2.06, -4.38 and -2.94 mV for seeds 1 to 3, and the search ended on the highest code whose trip point lies below
        zero in each. Over 90 seeds the converter's comparator gave a mean trip point of -0.05 mV and a sigma of
        3.6 mV at code 32, so three high samples in a row come about once in 30. A controller slip that leaves the
-       trim code at 32 is planted and fails the offset row at sample 3 (1.63 LSB), whose search finds code 27
-       when the controller is sound
+       trim code at 32 is planted; it failed the offset row at sample 3 (1.63 LSB), whose search finds code 27
+       when the controller is sound, and now fails the controller bench, which shows it in a second (design
+       failures, entry 63)
      - converter (conversion_mismatch, conversion_offset over three samples at tt), fault trim_stuck_mid
+       (controller bench)
    * - R12
      - The comparator's output was the SR latch itself, and a 20 fF route moved the decision at 0.25 mV past
        2.5 ns at ss_cold
@@ -239,7 +241,7 @@ reviewed in turn. The cases below carry the identifiers of those reviews, with t
        the decision flip-flop's capture windows from the routed delays, and a gate-level sweep of the routed
        netlist with its SDF at ss_n40C_1v60, each register's setup applied, lands the decision of bit 9 and of
        bit 5, both senses, in 20 ps steps across the window
-     - flow (capture_error_lsb, row capture_error; dn_pulse_ns), fault split_capture, model (sndr_db with
+     - flow (capture_error_lsb, row capture_error; wrong_pulse_ns), fault split_capture, model (sndr_db with
        capture_dac_ns and capture_decision_ns)
    * - R19
      - The capture was not timed at ss_n40C_1v60, where the routed window was 2.397 ns against the 2.5 ns
@@ -355,7 +357,8 @@ The repair of section 5 was reviewed in turn, with the gate-level sweep, a schem
        in CI, and CI prints each bench's longest run beside it. The trim bench takes every code at tt and 0.9 V and the carries elsewhere, and
        places its searches from the latch split, as the calibration bench does (design failures, entries 54
        and 55). The converter takes 20 ps steps, the block runs and the switch and stress benches take less,
-       and both configurations run at once (entries 56 to 62)
+       and both configurations run at once (entries 56 to 62). The planted stuck trim fails the controller
+       bench in place of three converter samples (entry 63)
      - the CPU times and longest runs that ``.ci/run`` prints
 
 7. Runs
@@ -528,3 +531,50 @@ The planted faults were caught in the same run: the stale trim decision (190 fai
 capture (511 LSB), the mis-sized DAC bit (model SNDR 26.3 dB), the crossed DAC bits 6 and 7 (DC error
 73.9 LSB) and the trim register stuck at code 32 (offset term 2.125 LSB at sample 1), and, in the
 comparator's configuration, the crossed input finger (LVS).
+
+The repairs of R29 to R31 and the CI time of R32 were checked in the CI run of commit 73fc497 (``.ci/run`` on
+a clean clone with an empty HOME), which ended SIGNOFF PASS for the comparator and SIGNOFF OPEN with only
+listed rows for the converter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 62 30
+
+   * - ID
+     - Figure in the CI run of commit 73fc497
+     - Status
+   * - R11
+     - DC error over three samples at most 0.837 LSB, offset term at most 0.5 LSB; the planted stuck trim
+       fails the controller bench with 253 failed checks
+     - met
+   * - R29
+     - no wrong-sense pulse at any UP or DN pin from CAL_DONE on in the gate-level sweep at ss_100C_1v60,
+       ss_n40C_1v60 and ff_n40C_1v95 (row wrong_sense_pulse, 0 ns against 0.05 ns); overlap of the flag's and
+       the register's paths at DN 0.071 ns at the slow corners and 0.006 ns at the fast one (routed timing,
+       50 % points); setup slack +0.0065 ns, hold slack +0.116 ns; fault dn_flag_ungated caught at 0.299 ns;
+       reference charge per conversion 1.501 pC at tt, 1.890 pC at ss_cold, 1.174 pC at ff_hot, supply
+       current 76.2 uA at tt
+     - met
+   * - R30
+     - every pulse of the sweep judged against its bit's code at three corners, none cut; the 1.4 ns event at
+       time zero is no longer counted
+     - met
+   * - R31
+     - capture margin at ss_cold 0.2785 ns with the route estimate on both comparator outputs (0.8 V); SAMPLE
+       margin after cmp_clk 0.181 ns at ff_n40C_1v95; recovery slack at least 3.41 ns, removal slack at least
+       0.160 ns and the code register's hold against the clear at least 0.761 ns over the three corners
+     - met
+   * - R32
+     - 17.7 min of wall time and 99.8 CPU-minutes for the whole script on 8 cores (converter's sign-off
+       17.2 min and 94.9 CPU-minutes, comparator's 1.5 min and 4.4 CPU-minutes, run at once); longest runs
+       357.6 s for the converter (tt), 238.0 s for the flow under the planted split capture and 84.7 s for the
+       pins bench, each at least 5.0 times within its 30-minute time-out. The first run of the repaired
+       controller, commit 2352f93, took 122 CPU-minutes before the planted split capture stopped the flow
+       bench (design failures, entry 67), and earlier runs of one set of benches differed by up to 31 %
+     - met, with 0.2 % of the CPU aim to spare
+
+The planted faults were caught in the same run: the stale trim decision (190 failed checks), the split
+capture (512 LSB), the mis-sized DAC bit (model SNDR 26.3 dB), the crossed DAC bits 6 and 7 (DC error
+73.9 LSB), the trim register stuck at code 32 (253 failed checks of the controller bench) and the DN flags on
+the ungated clock (0.299 ns wrong-sense pulses), and, in the comparator's configuration, the crossed input
+finger (LVS).

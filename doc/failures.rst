@@ -600,7 +600,8 @@ controller, and the controller's self-checking bench, which checks the trim code
 against the model's own search, fails it in about one second of CPU with 253 failed checks (the patch applied
 to a copy of this commit, ``python3 -m satvo.controller``). The fault now fails that bench. The converter's
 offset row over three samples stays in the sign-off; it failed the same slip at 2.125 LSB on sample 1 in the
-CI run of commit d13aa89, and that catch is no longer rerun.
+CI run of commit d13aa89, and that catch is no longer rerun. In the CI run of commit 73fc497 all six planted
+faults took 305 s of wall time, the stuck trim about one second of it.
 
 64. DN launched from the bit's gated edge
 =========================================

@@ -42,16 +42,19 @@ def values(text, names):
 
 
 def trim_curves(run):
-    """Trip point of every code, in mV, for each corner at 0.9 V common mode."""
+    """Trip point of each simulated code, in mV, for each corner at 0.9 V common mode: every code at tt, the
+    codes on both sides of each carry elsewhere, as the trim bench runs them."""
     curves = {}
     for folder, text in logs(run, "trim").items():
         corner, _, vcm = folder.partition("_vcm_")
         if vcm != "0.9":
             continue
         trips = {int(code): float(volts) for code, volts in TRIP.findall(text)}
-        if sorted(trips) != list(range(64)):
-            raise ValueError(f"trim run {folder} printed {len(trips)} of 64 trip points")
-        curves[corner] = [trips[code] for code in range(64)]
+        if not trips or not set(trips) <= set(range(64)) or (corner == "tt" and sorted(trips) != list(range(64))):
+            raise ValueError(f"trim run {folder} printed {len(trips)} trip points, not the codes planned")
+        curves[corner] = sorted(trips.items())
+    if "tt" not in curves:
+        raise ValueError("no trim run at tt and 0.9 V")
     return curves
 
 
@@ -90,8 +93,10 @@ def save(figure, path):
 
 def plot_trim(run, path):
     figure, axes = plt.subplots(figsize=SIZE)
-    for corner, trips in trim_curves(run).items():
-        axes.plot(range(64), trips, ".-", markersize=3, color=COLOURS.get(corner), label=corner)
+    for corner, points in trim_curves(run).items():
+        codes, trips = zip(*points)
+        style = ".-" if corner == "tt" else "."
+        axes.plot(codes, trips, style, markersize=3, color=COLOURS.get(corner), label=corner)
     axes.set_xlabel("trim code")
     axes.set_ylabel("trip point (mV)")
     axes.grid(alpha=0.3)

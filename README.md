@@ -18,54 +18,56 @@ calibration of a 6-bit capacitive trim DAC on the latch nodes.
 ## Results
 
 <!-- results begin -->
-The table below was written by `doc/readme_results.py` from `signoff run signoff/satvo.toml` on commit d13aa89, whose verdict was OPEN, at the corners named in each row. Transistor rows come from the comparator's extraction, and a status that reads on the schematic marks a bench that also holds a schematic block (the sampling switch and the DAC, so also the whole converter, whose comparator is still the extraction). SNDR rows are model figures, whose parameters come from block runs of the same kind at the same corner, and the flow rows come from the routed controller. Open rows are listed with their reasons in `signoff/pending`.
+The table below was written by `doc/readme_results.py` from `signoff run signoff/satvo.toml` on commit 73fc497, whose verdict was OPEN, at the corners named in each row. Transistor rows come from the comparator's extraction, and a status that reads on the schematic marks a bench that also holds a schematic block (the sampling switch and the DAC, so also the whole converter, whose comparator is still the extraction). SNDR rows are model figures, whose parameters come from block runs of the same kind at the same corner, and the flow rows come from the routed controller. Open rows are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| comparator decision time at 1 mV overdrive about its trip point, extracted once drawn | at most 3 | 2.1141 | ns | ss_cold vcm=0.8 | 1.0495 | 2.1141 | met |
-| input-referred comparator noise, an estimate from .noise of the preamplifier at its integration operating point | at most 0.8 | 0.21822 | mV rms | ss_cold | 0.16287 | 0.21822 | met |
-| input-referred comparator noise, stretch goal | at most 0.5 | 0.21822 | mV rms | ss_cold | 0.16287 | 0.21822 | met (stretch) |
+| comparator decision time at 1 mV overdrive about its trip point, extracted once drawn | at most 3 | 2.1517 | ns | ss_cold vcm=0.8 | 1.0686 | 2.1517 | met |
+| input-referred comparator noise, an estimate from .noise of the preamplifier at its integration operating point | at most 0.8 | 0.21821 | mV rms | ss_cold | 0.16287 | 0.21821 | met |
+| input-referred comparator noise, stretch goal | at most 0.5 | 0.21821 | mV rms | ss_cold | 0.16287 | 0.21821 | met (stretch) |
 | largest input-referred step of the trim DAC | at most 1.2 | 1.0589 | mV | ff_hot vcm=1.0 | 0.52218 | 1.0589 | met |
-| smaller of the two input-referred trim ranges about the mid code | at least 15 | 16.104 | mV | ss_cold vcm=0.8 | 16.104 | 32.7 | met |
+| smaller of the two input-referred trim ranges about the mid code | at least 15 | 16.104 | mV | ss_cold vcm=0.8 | 16.104 | 32.699 | met |
 | magnitude of comparator offset after calibration, transistors, over the mismatch run | at most 1.5 | 0.93262 | mV | ff_hot sample 14 | 0.0048828 | 0.93262 | met |
 | sigma of comparator offset before trim (reported) | no limit | 3.4815 | mV | tt, sigma of 16 samples | 3.4813 | 3.5001 | measured (stretch) |
 | calibration time from reset release | at most 1000 | 721.88 | ns | tt | 721.88 | 721.88 | met |
 | worst error of eight DC inputs after calibration, gain error divided out, typical corner | at most 2 | 0.5947 | LSB | tt | 0.5947 | 0.5947 | met on the schematic |
 | worst error of eight DC inputs after calibration, gain error divided out | at most 2 | 0.78724 | LSB | ff_hot | 0.075757 | 0.78724 | met on the schematic |
 | gain error of the eight DC inputs (reported) | no limit | 3.9018 | % | tt | 3.1214 | 4.8312 | measured on the schematic (stretch) |
-| analog supply current at 10 MS/s, reference and logic excluded | at most 150 | 75.096 | uA | tt | 75.096 | 75.096 | met on the schematic |
-| reference charge per conversion (reported) | no limit | 1.5021 | pC | tt | 1.1702 | 1.9038 | measured on the schematic (stretch) |
-| SNDR near Nyquist on the model, parameters from block simulations at the same corner | at least 56 | 60.971 | dB | ff_hot | 60.971 | 61.127 | met on the schematic |
-| SNDR near Nyquist on the model, stretch goal | at least 58 | 60.971 | dB | ff_hot | 60.971 | 61.127 | met on the schematic (stretch) |
+| analog supply current at 10 MS/s, reference and logic excluded | at most 150 | 76.167 | uA | tt | 76.167 | 76.167 | met on the schematic |
+| reference charge per conversion (reported) | no limit | 1.501 | pC | tt | 1.1735 | 1.8896 | measured on the schematic (stretch) |
+| SNDR near Nyquist on the model, parameters from block simulations at the same corner | at least 56 | 60.971 | dB | ff_hot | 60.971 | 61.124 | met on the schematic |
+| SNDR near Nyquist on the model, stretch goal | at least 58 | 60.971 | dB | ff_hot | 60.971 | 61.124 | met on the schematic (stretch) |
 | largest difference between model and transistor codes of the eight DC inputs | at most 1 | 1 | LSB | ff_hot | 0 | 1 | met on the schematic |
 | failed checks of the controller's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack of the routed controller, slow and fast corners | at least 0 | 0.0898 | ns | tt | 0.0898 | 0.0898 | met |
-| worst hold slack of the routed controller, slow and fast corners | at least 0 | 0.0828 | ns | tt | 0.0828 | 0.0828 | met |
+| worst setup slack of the routed controller, slow and fast corners | at least 0 | 0.0065 | ns | tt | 0.0065 | 0.0065 | met |
+| worst hold slack of the routed controller, slow and fast corners | at least 0 | 0.1163 | ns | tt | 0.1163 | 0.1163 | met |
 | detailed-route violations of the controller | at most 0 | 0 |  | tt | 0 | 0 | met |
-| comparator decision time at 0.25 mV overdrive about its trip point | at most 2.5 | 2.3419 | ns | ss_cold vcm=0.8 | 2.0725 | 2.3419 | met |
-| routed capture window less the decision time at 0.25 mV, the window running from the fall of cmp_clk to the capture of cmp at the next edge | at least 0 | 0.2845 | ns | ss_cold vcm=0.8 | 0.2845 | 0.5539 | met |
+| comparator decision time at 0.25 mV overdrive about its trip point | at most 2.5 | 2.3797 | ns | ss_cold vcm=0.8 | 2.1098 | 2.3797 | met |
+| routed capture window less the decision time at 0.25 mV, the window running from the fall of cmp_clk to the capture of cmp at the next edge | at least 0 | 0.2785 | ns | ss_cold vcm=0.8 | 0.2785 | 0.5484 | met |
 | least signed step of the trim DAC, over every code at tt and 0.9 V and both sides of each carry elsewhere | at least 0 | 0.49399 | mV | ss_cold vcm=0.8 | 0.49399 | 1.0222 | met |
 | largest trim step next to the code that the sign search finds, over the mismatch run | at most 1.25 | 0.89355 | mV | tt sample 11 | 0.81836 | 0.89355 | met |
 | offset after a trim at 0.8 V common mode measured at 1.0 V, and the reverse, larger of the two | at most 1.5 | 1.5674 | mV | tt sample 13 | 0.12207 | 1.5674 | missed |
 | largest voltage across any terminal pair, bulk included, of a 1.8 V device in the sampling switch | at most 1.98 | 1.9558 | V | ff_hot vcm=1.0 | 1.7696 | 1.9558 | met on the schematic |
 | on-resistance of the sampling switch, larger of VIN = 0.2 V and 1.6 V | at most 150 | 104.49 | ohm | ss_cold | 87.676 | 104.49 | met on the schematic |
 | MSB step over its ideal, the array's share of the top-plate capacitance | at least 0.937 | 0.94508 |  | ff_hot | 0.94508 | 0.96708 | met on the schematic |
-| equivalent time constant of the MSB step, from the UP[8] edge to 0.5 LSB | at most 0.3 | 0.16577 | ns | ss_cold | 0.096953 | 0.16577 | met on the schematic |
+| equivalent time constant of the MSB step, from the UP[8] edge to 0.5 LSB | at most 0.3 | 0.24433 | ns | ss_cold | 0.1244 | 0.24433 | met on the schematic |
 | largest ratio of an analog pin's simulated capacitance, route estimate added, to the controller load in the flow | at most 1.1 | 1.0003 |  | ff_hot | 0.9893 | 1.0003 | met on the schematic |
 | worst error of eight DC inputs after calibration over mismatch samples, offset left in, gain error divided out | at most 2 | 0.8372 | LSB | tt sample 2 | 0.5947 | 0.8372 | met on the schematic |
 | magnitude of the offset term of a gain and offset fit to the eight DC codes after calibration, over mismatch samples | at most 1 | 0.5 | LSB | tt sample 1 | 0.125 | 0.5 | met on the schematic |
 | trim code found by the controller in the converter against the calibration bench's sign search on the comparator alone, both without mismatch | at most 1 | 0 |  | tt | 0 | 0 | met on the schematic |
-| array share of the top-plate capacitance with the drawn comparator clocked as in the converter | at least 0.937 | 0.95496 |  | ff_hot | 0.95496 | 0.96961 | met on the schematic |
+| array share of the top-plate capacitance with the drawn comparator clocked as in the converter | at least 0.937 | 0.95482 |  | ff_hot | 0.95482 | 0.96953 | met on the schematic |
 | largest difference between the routed delays of a fresh route and the committed table, any figure and process | at most 0.01 | 0 | ns | tt | 0 | 0 | met |
 | change of the routed capacitance of the cmp net from the committed table | at most 10 | 0 | % | tt | 0 | 0 | met |
 | largest code error when the decision of bit 9 or bit 5 lands, in 20 ps steps, across the routed capture window, on the routed netlist at ss_n40C_1v60 | at most 1 | 1 | LSB | tt | 1 | 1 | met |
+| widest pulse of the wrong sense at any UP or DN pin from CAL_DONE on, gate-level sweep of the routed netlist at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 | at most 0.05 | 0 | ns | tt | 0 | 0 | met |
 <!-- results end -->
 
 In the same run every planted fault was caught: the stale trim decision (190 failed checks), the split capture
-(511 LSB), the mis-sized DAC bit (model SNDR 26.3 dB), the crossed DAC bits 6 and 7 (DC error 73.9 LSB) and the
-trim register stuck at code 32 (offset term 2.125 LSB at sample 1). The only open row is the offset after a
-trim at one end of the common-mode range measured at the other, listed in `signoff/pending`.
+(512 LSB), the mis-sized DAC bit (model SNDR 26.3 dB), the crossed DAC bits 6 and 7 (DC error 73.9 LSB), the
+trim register stuck at code 32 (253 failed checks of the controller bench) and the DN flags put back on the
+ungated clock (wrong-sense pulses of 0.299 ns). The only open row is the offset after a trim at one end of the
+common-mode range measured at the other, listed in `signoff/pending`.
 
 ## Use
 
@@ -96,20 +98,19 @@ analog outputs are simulated by the pins bench and written into `flow/loads.tcl`
 long for CI come from the behavioural model with `make records` (`doc/records.rst`). The datasheet's curves
 and its table of characteristics are drawn from a named sign-off run by `make plots` and `make datasheet`.
 
-CI (`.ci/run`) on a clean clone with an empty HOME was run twice on the same 8-core machine. For commit
-d13aa89 it took 25.8 min of wall time and 109.6 CPU-minutes as the script's own `times` printed them
-(SIGNOFF PASS for the comparator, SIGNOFF OPEN with only listed rows for the converter, every planted fault
-caught, 374 tests passed), and for commit 9b81895, whose benches are the same, 23.0 min and 97.8 CPU-minutes.
-With no bench changed between them, the later run's configurations took 11 % (converter) and 31 % (comparator)
-more CPU, so the aims of 25 minutes and 100 CPU-minutes were met in one run only and stay listed in
-`signoff/pending`. Both configurations run at once; in the
-later run the converter's took 25.2 min and 104.4 CPU-minutes and the comparator's 1.5 min and 4.6
-CPU-minutes. Every bench takes signoff's default time-out of 30 minutes, and CI prints each bench's longest
-run beside it: in the later run 406.1 s for a converter corner run (ss_cold), 194.0 s for the flow, 119.1 s for
-the pins bench and 66.4 s for a decision-time run, which shared the cores with the comparator's own, so every
-longest run lies within a quarter of its time-out (the converter's closest, 4.4 times). A run is counted from
-when its inputs are first read, because signoff writes a planted fault's next run folder while the last one
-still runs.
+CI (`.ci/run`) on a clean clone with an empty HOME, for commit 73fc497 on an 8-core machine, took 17.7 min of
+wall time and 99.8 CPU-minutes as the script's own `times` printed them (SIGNOFF PASS for the comparator,
+SIGNOFF OPEN with only listed rows for the converter, every planted fault caught, 403 tests passed), within the
+aims of 25 minutes and 100 CPU-minutes, but with 0.2 % to spare on the CPU time. Both configurations run at
+once; the converter's took 17.2 min and 94.9 CPU-minutes and the comparator's 1.5 min and 4.4 CPU-minutes. On
+the same machine, runs with the same benches have differed by 11 % to 31 % in CPU time (commits 9b81895 and
+d13aa89: 97.8 and 109.6 CPU-minutes), and the first run of the repaired controller, commit 2352f93, took
+122 CPU-minutes before a planted fault stopped it. Every bench takes signoff's default time-out of 30 minutes,
+and CI prints each bench's longest run beside it: 357.6 s for a converter corner run (tt), 238.0 s for the
+flow under the planted split capture, 84.7 s for the pins bench and 72.8 s for a model run, so every longest
+run lies within a fifth of its time-out (the converter's closest, 5.0 times). A run is counted from when its
+inputs are first read, because signoff writes a planted fault's next run folder while the last one still
+runs.
 
 ## Operation
 
