@@ -123,6 +123,9 @@ cycles follow, and DVALID strobes for one cycle when DOUT changes. Each DAC bit 
 through a clock gate at the edge that ends its bit's cycle, which takes the comparator's decision, drives UP
 and holds that bit of the code, so that a late decision is recorded as it is applied. DN is the NOR of that
 register and a flag on the same gated clock, which falls at the same edge, so that DN rises only on a zero.
+Before, DN pulsed for 0.34 ns to 0.46 ns on bits decided one; the cosimulated converter did not show those
+pulses, and its supply current and reference charge per conversion read 75.1 uA and 1.502 pC at tt before
+(CI run of commit d13aa89) and 76.2 uA and 1.501 pC after (CI run of commit 73fc497).
 Bit 0 and the trim trials come from the decision flip-flop. The comparator is clocked from the controller's output cmp_clk, a leaf of the same clock tree as the registers,
 so that the tree's insertion delay cancels, and it is held in reset while SAMPLE is high, so that it makes no
 clock edge while the switches open. The datasheet (`doc/datasheet.rst`) gives pins, operating
