@@ -121,29 +121,24 @@ module interface_tb;
 
     always @(posedge clk) edges_in++;
 
-    for (genvar k = 0; k < 9; k++) begin : pin_watch
-        longint up_rose = -1, dn_rose = -1;
-        int     up_conversion, up_edge, dn_conversion, dn_edge;
+    // The 18 DAC pins, UP first, each watched by the same block.
+    wire [17:0] dac_pins = {dn, up};
 
-        always @(posedge cal_done) begin
-            if (up[k] === 1'b1) begin up_rose = $time; up_conversion = conversion; up_edge = edges_in; end
-            if (dn[k] === 1'b1) begin dn_rose = $time; dn_conversion = conversion; dn_edge = edges_in; end
+    for (genvar p = 0; p < 18; p++) begin : pin_watch
+        localparam logic [15:0] NAME = p < 9 ? "up" : "dn";
+        localparam int    BIT  = p % 9;
+        longint rose = -1;
+        int     rose_conversion, rose_edge;
+
+        always @(posedge cal_done)
+            if (dac_pins[p] === 1'b1) begin rose = $time; rose_conversion = conversion; rose_edge = edges_in; end
+        always @(posedge dac_pins[p]) if (cal_done) begin
+            rose = $time; rose_conversion = conversion; rose_edge = edges_in;
         end
-        always @(posedge up[k]) if (cal_done) begin
-            up_rose = $time; up_conversion = conversion; up_edge = edges_in;
-        end
-        always @(negedge up[k]) if (cal_done && up_rose >= 0) begin
-            $display("pulse up bit %0d conversion %0d edge %0d start %0d width %0d", k, up_conversion, up_edge,
-                     up_rose, $time - up_rose);
-            up_rose = -1;
-        end
-        always @(posedge dn[k]) if (cal_done) begin
-            dn_rose = $time; dn_conversion = conversion; dn_edge = edges_in;
-        end
-        always @(negedge dn[k]) if (cal_done && dn_rose >= 0) begin
-            $display("pulse dn bit %0d conversion %0d edge %0d start %0d width %0d", k, dn_conversion, dn_edge,
-                     dn_rose, $time - dn_rose);
-            dn_rose = -1;
+        always @(negedge dac_pins[p]) if (cal_done && rose >= 0) begin
+            $display("pulse %s bit %0d conversion %0d edge %0d start %0d width %0d", NAME, BIT, rose_conversion,
+                     rose_edge, rose, $time - rose);
+            rose = -1;
         end
     end
 
