@@ -571,7 +571,8 @@ listed rows for the converter.
        pins bench, each at least 5.0 times within its 30-minute time-out. The first run of the repaired
        controller, commit 2352f93, took 122 CPU-minutes before the planted split capture stopped the flow
        bench (design failures, entry 67), and earlier runs of one set of benches differed by up to 31 %
-     - met, with 0.2 % of the CPU aim to spare
+     - met, with 0.2 % of the CPU aim to spare; a later run, of commit 0914f1c, took 15.0 min and
+       85.7 CPU-minutes
 
 The planted faults were caught in the same run: the stale trim decision (190 failed checks), the split
 capture (512 LSB), the mis-sized DAC bit (model SNDR 26.3 dB), the crossed DAC bits 6 and 7 (DC error

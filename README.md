@@ -101,7 +101,9 @@ and its table of characteristics are drawn from a named sign-off run by `make pl
 CI (`.ci/run`) on a clean clone with an empty HOME, for commit 73fc497 on an 8-core machine, took 17.7 min of
 wall time and 99.8 CPU-minutes as the script's own `times` printed them (SIGNOFF PASS for the comparator,
 SIGNOFF OPEN with only listed rows for the converter, every planted fault caught, 403 tests passed), within the
-aims of 25 minutes and 100 CPU-minutes, but with 0.2 % to spare on the CPU time. Both configurations run at
+aims of 25 minutes and 100 CPU-minutes, but with 0.2 % to spare on the CPU time. A later run, of commit
+0914f1c, whose only change to a bench is the gate-level sweep's pin watchers (same output), passed in 15.0 min
+and 85.7 CPU-minutes, its longest converter run 297.1 s (ff_hot). Both configurations run at
 once; the converter's took 17.2 min and 94.9 CPU-minutes and the comparator's 1.5 min and 4.4 CPU-minutes. On
 the same machine, runs with the same benches have differed by 11 % to 31 % in CPU time (commits 9b81895 and
 d13aa89: 97.8 and 109.6 CPU-minutes), and the first run of the repaired controller, commit 2352f93, took
