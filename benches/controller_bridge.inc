@@ -13,8 +13,9 @@
 * fall, which only the clock gates' latches take, reaches the controller one
 * least stage later than its rise does, but a least stage ahead of the start
 * of cmp_clk's falling edge. Both edges thus reach it ahead of the comparator's
-* own, in whose reset and evaluation the analog solver rejects steps most often. cmp_clk is
-* the clock itself, so its bridge starts at the clk pin, ahead of the shift.
+* own, in whose reset and evaluation the analog solver rejects steps most
+* often. cmp_clk is the clock itself, so its bridge starts at the clk pin,
+* ahead of the shift.
 * UP and DN rise at a clock edge and fall only through the clear.
 *
 * The image must be linked as controller_cosim.vvp in the run folder, because

@@ -67,17 +67,6 @@ foreach port [$block getBTerms] {
         incr gates
     }
 }
-# A flip-flop on a clock gate's output is held from repair; the clock tree
-# builder reaches only the ungated clock.
-proc gated {inst} {
-    foreach iterm [[[$inst findITerm CLK] getNet] getITerms] {
-        if {[$iterm isOutputSignal]} {
-            return [string match sky130_fd_sc_hd__dlclkp_* [[[$iterm getInst] getMaster] getName]]
-        }
-    }
-    return 0
-}
-
 set flags 0
 set registers 0
 set clock_gates 0
@@ -85,11 +74,11 @@ foreach inst [$block getInsts] {
     set master [[$inst getMaster] getName]
     if {[string match {unapplied*} [$inst getName]] && [string match sky130_fd_sc_hd__dfstp_* $master]} {
         $inst swapMaster [[ord::get_db] findMaster [dict get $sizes flag]]
-        if {[gated $inst]} { $inst setDoNotTouch 1 }
+        $inst setDoNotTouch 1
         incr flags
     } elseif {[string match {up*} [$inst getName]] && [string match sky130_fd_sc_hd__dfrtp_* $master]} {
         $inst swapMaster [[ord::get_db] findMaster [dict get $sizes register]]
-        if {[gated $inst]} { $inst setDoNotTouch 1 }
+        $inst setDoNotTouch 1
         incr registers
     } elseif {[string match sky130_fd_sc_hd__dlclkp_* $master]} {
         $inst swapMaster [[ord::get_db] findMaster [dict get $sizes gate]]

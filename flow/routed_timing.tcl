@@ -104,20 +104,21 @@ foreach port [all_outputs] {
 # register rises. The widest such overlap, from the two paths' arrivals, is the
 # timed check between the register and the flag, which the flow's constraints
 # take out of the DAC budget.
+set bit_cells [dict create]
+foreach cell [get_cells *] {
+    if {![string match sky130_fd_sc_hd__df* [get_property $cell ref_name]]} continue
+    if {[regexp {^(up|unapplied)\[(\d)\]} [get_full_name $cell] - kind bit]} {
+        dict set bit_cells $kind $bit $cell
+    }
+}
 set overlap ""
 foreach port [get_ports {dn[*]}] {
     regexp {\[(\d)\]} [get_full_name $port] - bit
-    set register ""
-    set flag ""
-    foreach cell [get_cells *] {
-        if {![string match sky130_fd_sc_hd__df* [get_property $cell ref_name]]} continue
-        set name [get_full_name $cell]
-        if {[regexp "^up\\\[$bit\\\]" $name]} { set register $cell }
-        if {[regexp "^unapplied\\\[$bit\\\]" $name]} { set flag $cell }
+    if {![dict exists $bit_cells up $bit] || ![dict exists $bit_cells unapplied $bit]} {
+        error "no DAC register or flag for DN bit $bit"
     }
-    if {$register eq "" || $flag eq ""} { error "no DAC register or flag for DN bit $bit" }
     set times {}
-    foreach {from edge} [list $register fall $flag rise] {
+    foreach {from edge} [list [dict get $bit_cells up $bit] fall [dict get $bit_cells unapplied $bit] rise] {
         set paths [find_timing_paths -from $from -${edge}_to $port -path_delay max]
         if {[llength $paths] == 0} { error "no $edge path to DN bit $bit" }
         lappend times [get_property [lindex [get_property [lindex $paths 0] points] end] arrival]

@@ -45,8 +45,9 @@ FIGURES   = ([f"{group}_{edge}" for group in GROUPS for edge in EDGES] + ["clear
 # Icarus only after its edge has passed, because the analog solver can still reject the step in which it
 # crossed, and Icarus cannot step back (d_cosim then reports a time reversal). The shifted clock must also
 # reach Icarus before the edge of the comparator's clock at the pins starts, since the analog solver rejects
-# steps often in the comparator's reset that follows it (make bridge-delays checks it). Its fall, which only the clock gates' latches take,
-# reaches Icarus LEAST after the shift, but LEAST ahead of the start of cmp_clk's falling edge (the bridges).
+# steps often in the comparator's reset that follows it (make bridge-delays checks it). Its fall, which only
+# the clock gates' latches take, reaches Icarus LEAST after the shift, but LEAST ahead of the start of
+# cmp_clk's falling edge (the bridges).
 LEAST          = 0.030     # ns
 EDGE           = 0.050     # ns, the output edge of every bridge
 

@@ -137,13 +137,11 @@ def for_icarus(text, carried=()):
     """The SDF less its conditions and its INTERCONNECT entries of no more than WIRE_FLOOR.
 
     Icarus reads the typical value of each triple, so each triple becomes its slow value, the one that the
-    setup delays take too; OpenSTA leaves the voltage, process and temperature lines empty. It also cannot place a wire delay on a
-    net that is an output port, and every such wire in this design reads 1 ps at most;
-    one that reads more fails the sweep.
-    Escaped dots in names become underscores, as flat_names makes them. The wires into the
-    pins that with_setup delays are dropped, since that delay holds them.
+    setup delays take too; OpenSTA leaves the voltage, process and temperature lines empty. Icarus also
+    cannot place a wire delay on a net that is an output port, and every such wire in this design reads 1 ps
+    at most; one that reads more fails the sweep. Escaped dots in names become underscores, as flat_names
+    makes them. The wires into the pins that with_setup delays are dropped, since that delay holds them.
     """
-    kept = []
     def slowest(match):
         if not match[3]:
             return match[0]
@@ -151,6 +149,7 @@ def for_icarus(text, carried=()):
         return f"({match[3]}:{match[3]}:{match[3]})"
 
     text = re.sub(r"\((-?[\d.]*):(-?[\d.]*):(-?[\d.]*)\)", slowest, text)
+    kept = []
     for line in text.replace("\\.", "_").splitlines():
         if re.match(r"\s*\((VOLTAGE|PROCESS|TEMPERATURE)\s", line):
             continue
