@@ -10,16 +10,41 @@ comparator offset calibration by sign search
 * Stimulus
 * ------------------------------------------------------------------------------
 * Offsets are trip points, the differential input at which the decision flips.
-.param    common = {vcm}
-.param    vd     = 0
-.param    code   = 32
-.param    tlow   = 3.025n
-.param    tfall  = 1n
+* The bench command sets process from the corner, which picks the bridges'
+* routed times, in ns from the clk pin of the controller.
+.param    common    = {vcm}
+.param    vd        = 0
+.param    code      = 0
 .param    code_only = 0
-.csparam  half   = {vdd/2}
-.csparam  supply = {vdd}
-.csparam  centre = {vcm}
+.param    period    = 6.25n
+.param    edge      = 50p
+.param    clock_rise   = {process < 0 ? routed_ss_clock_rise : process > 0 ? routed_ff_clock_rise : routed_tt_clock_rise}
+.param    clock_fall   = {process < 0 ? routed_ss_clock_fall : process > 0 ? routed_ff_clock_fall : routed_tt_clock_fall}
+.param    trim_rise    = {process < 0 ? routed_ss_trim_rise : process > 0 ? routed_ff_trim_rise : routed_tt_trim_rise}
+.param    trim_fall    = {process < 0 ? routed_ss_trim_fall : process > 0 ? routed_ff_trim_fall : routed_tt_trim_fall}
+.param    capture_rise = {process < 0 ? routed_ss_capture_decision_rise : process > 0 ? routed_ff_capture_decision_rise : routed_tt_capture_decision_rise}
+.param    capture_fall = {process < 0 ? routed_ss_capture_decision_fall : process > 0 ? routed_ff_capture_decision_fall : routed_tt_capture_decision_fall}
+
+* cmp_clk of the sign search, falling and rising at its routed times after
+* each edge of clk, the first at 0
+.param    clock_start = {period/2+clock_fall-edge/2}
+.param    clock_low   = {period/2-clock_fall+clock_rise-edge}
+
+.csparam  half         = {vdd/2}
+.csparam  supply       = {vdd}
+.csparam  centre       = {vcm}
 .csparam  stop_at_code = {code_only}
+.csparam  cycle        = {period}
+.csparam  first_read   = {min(-capture_rise, -capture_fall)}
+.csparam  second_read  = {max(-capture_rise, -capture_fall)}
+.csparam  rise_last    = {-capture_rise > -capture_fall ? 1 : 0}
+.csparam  rise_at      = {trim_rise}
+.csparam  fall_at      = {trim_fall}
+.csparam  early_change = {min(trim_rise, trim_fall)}
+.csparam  late_change  = {max(trim_rise, trim_fall)}
+.csparam  rise_early   = {trim_rise <= trim_fall ? 1 : 0}
+.csparam  lead         = {period/2+clock_fall-min(trim_rise, trim_fall)}
+.csparam  clock_edge   = {edge}
 
 vdd   vdd   0  {vdd}
 vinp  sinp  0  {common+vd/2}
@@ -29,24 +54,29 @@ rinn  sinn  inn  50
 ctopp inp   0  1.4p
 ctopn inn   0  1.4p
 
-* 160 MHz for the search. Each trip-point round is one long evaluation, whose
-* clock falls at 0.1 ns because the operating point is already the settled reset.
-vclk  sclk  0  pulse({vdd} 0 {tfall} 100p 100p {tlow} {tlow+3.225n})
+vclk  sclk  0  pulse({vdd} 0 {clock_start} {edge} {edge} {clock_low} {period})
 rclk  sclk  clk  10
 
-* The search changes these sources between clock edges with alter.
+* The search changes the DC sources between clock edges with alter. The pulse
+* sources in series step a trip round's code at the routed times.
 vt5   st5   0  dc {vdd*(floor(code/32)-2*floor(code/64))}
 vt4   st4   0  dc {vdd*(floor(code/16)-2*floor(code/32))}
 vt3   st3   0  dc {vdd*(floor(code/8)-2*floor(code/16))}
 vt2   st2   0  dc {vdd*(floor(code/4)-2*floor(code/8))}
 vt1   st1   0  dc {vdd*(floor(code/2)-2*floor(code/4))}
 vt0   st0   0  dc {vdd*(code-2*floor(code/2))}
-rt5   st5   t5   1k
-rt4   st4   t4   1k
-rt3   st3   t3   1k
-rt2   st2   t2   1k
-rt1   st1   t1   1k
-rt0   st0   t0   1k
+vk5   sk5   st5  pulse(0 0 0 {edge} {edge} 1 2)
+vk4   sk4   st4  pulse(0 0 0 {edge} {edge} 1 2)
+vk3   sk3   st3  pulse(0 0 0 {edge} {edge} 1 2)
+vk2   sk2   st2  pulse(0 0 0 {edge} {edge} 1 2)
+vk1   sk1   st1  pulse(0 0 0 {edge} {edge} 1 2)
+vk0   sk0   st0  pulse(0 0 0 {edge} {edge} 1 2)
+rt5   sk5   t5   1k
+rt4   sk4   t4   1k
+rt3   sk3   t3   1k
+rt2   sk2   t2   1k
+rt1   sk1   t1   1k
+rt0   sk0   t0   1k
 
 xdut  vdd 0 clk 0 inp inn t5 t4 t3 t2 t1 t0 outp outn comparator
 
@@ -62,10 +92,17 @@ set num_threads=1
 * ------------------------------------------------------------------------------
 * Sign search clocked at 160 MHz
 * ------------------------------------------------------------------------------
-* Both inputs sit at the common mode. Each capture edge reads the SR latch,
-* clears the trial bit on a zero and sets the next bit, as the controller does.
-* Searches run at the corner's common mode, then at 0.8 V and at 1.0 V. The
-* transient ends at the sixth capture edge, where the code is complete.
+* Both inputs sit at the common mode. The search steps through the codes as the
+* controller does with runs of one: from code 0, each trial sets its bit at an
+* edge of clk, keeps the decision of the cycle that follows, which is the first
+* one taken with the new code, and changes the code two edges later. Each TRIM
+* bit lands at its routed rise or fall time, counted at its source, which
+* leads the pin by up to 20 ps behind 1 kohm. The SR latch is read at the
+* decision flip-flop's routed capture times for a rising and a falling cmp, so
+* that a rise counts by the rise's deadline and a fall by the fall's. Searches
+* run at the corner's common mode, then at 0.8 V and at 1.0 V, and end at the
+* read of the sixth trial.
+compose weights values 1 2 4 8 16 32
 let levels = vector(3)
 let levels[0] = centre
 let levels[1] = 0.8
@@ -80,45 +117,80 @@ while pass < passes
   let common_now = levels[pass]
   alterparam common = $&common_now
   alterparam vd = 0
-  alterparam code = 32
-  alterparam tlow = 3.025n
+  alterparam code = 0
   reset
+  let held = 0
   let trial = 32
   let bit = 32
-  let edge = 4.175n
+  let clock_at = 0
   * delete all also clears the save list, and every node would be recorded
   delete all
   save v(outp)
-  stop when time > $&edge
-  tran 10p 39n
+  let stop_at = clock_at + early_change
+  stop when time > $&stop_at
+  tran 20p 80n
   set search_plot = $curplot
   while bit >= 1
+
+    * bits of the earlier edge, then the rest
+    foreach side 0 1
+      setplot const
+      foreach b 0 1 2 3 4 5
+        let before = floor(held / weights[$b]) - 2 * floor(held / (2 * weights[$b]))
+        let after = floor(trial / weights[$b]) - 2 * floor(trial / (2 * weights[$b]))
+        let level = after
+        if $side = 0
+          let level = before * after + rise_early * (before + after - 2 * before * after)
+        end
+        let value = supply * level
+        alter vt$b dc = $&value
+      end
+      let stop_at = clock_at + late_change
+      if $side = 1
+        let stop_at = clock_at + cycle + first_read
+      end
+      delete all
+      save v(outp)
+      stop when time > $&stop_at
+      resume
+    end
+
+    * decision at the two capture deadlines
     setplot $search_plot
     let last_out = v(outp)[length(v(outp)) - 1]
-    set out_now = "$&last_out"
+    set out_first = "$&last_out"
     setplot const
-    if $out_now < $&half
+    let stop_at = clock_at + cycle + second_read
+    delete all
+    save v(outp)
+    stop when time > $&stop_at
+    resume
+    setplot $search_plot
+    let last_out = v(outp)[length(v(outp)) - 1]
+    set out_second = "$&last_out"
+    setplot const
+    let first_one = 0
+    let second_one = 0
+    if $out_first > $&half
+      let first_one = 1
+    end
+    if $out_second > $&half
+      let second_one = 1
+    end
+    let one = first_one * second_one + rise_last * (first_one + second_one - 2 * first_one * second_one)
+
+    let held = trial
+    if one = 0
       let trial = trial - bit
     end
     let bit = bit / 2
     if bit >= 1
       let trial = trial + bit
-      let value = supply * (floor(trial / 32) - 2 * floor(trial / 64))
-      alter vt5 dc = $&value
-      let value = supply * (floor(trial / 16) - 2 * floor(trial / 32))
-      alter vt4 dc = $&value
-      let value = supply * (floor(trial / 8) - 2 * floor(trial / 16))
-      alter vt3 dc = $&value
-      let value = supply * (floor(trial / 4) - 2 * floor(trial / 8))
-      alter vt2 dc = $&value
-      let value = supply * (floor(trial / 2) - 2 * floor(trial / 4))
-      alter vt1 dc = $&value
-      let value = supply * (trial - 2 * floor(trial / 2))
-      alter vt0 dc = $&value
-      let edge = edge + 6.25n
+      let clock_at = clock_at + 2 * cycle
+      let stop_at = clock_at + early_change
       delete all
       save v(outp)
-      stop when time > $&edge
+      stop when time > $&stop_at
       resume
     end
   end
@@ -141,10 +213,12 @@ echo "codes found at 0.8 V and 1.0 V: $&found_low, $&found_high"
 * Trip points on a grid of the bench's resolution
 * ------------------------------------------------------------------------------
 * Jobs: code 32 and the final code with its neighbours at the corner's common
-* mode, then each code found at one end of the range measured at the other.
-* Searches end within 10 uV, the neighbours' within 6 uV. Where the trip point
-* can be guessed, a search first takes a narrower bracket of the same
-* resolution, and runs again over the wide one if it leaves it.
+* mode, then each code found at one end of the range measured at the other,
+* then code 16 at the corner's common mode, settled and as the first decision
+* after the search's change from 32 to 16. Searches end within 10 uV, the
+* neighbours' within 6 uV. Where the trip point can be guessed, a search first
+* takes a narrower bracket of the same resolution, and runs again over the wide
+* one if it leaves it.
 *
 * A bracket is split into cells of that resolution. A search evaluates cell
 * edges until one cell lies between a low and a high decision, the cell in
@@ -163,25 +237,32 @@ echo "codes found at 0.8 V and 1.0 V: $&found_low, $&found_high"
 * A round is one evaluation from the settled reset, with the clock falling at
 * 0.1 ns. It stops once the latch has regenerated (outp above 90 % of the supply
 * for a one, xn above 90 % for a zero), which fixes the decision that a read at
-* 6.1 ns gives. A round that has not regenerated runs to 6.1 ns.
-let job_code = vector(6)
-let job_common = vector(6)
-let job_trip = vector(6)
+* 6.1 ns gives. A round that has not regenerated runs to 6.1 ns. A round of the
+* last job starts in the reset at code 32, its earlier TRIM bits change at
+* 0.1 ns and the rest at their routed time after them, and the clock falls the
+* routed lead after the earlier bits, so each boundary moves by that lead.
+let job_code = vector(8)
+let job_from = vector(8)
+let job_common = vector(8)
+let job_trip = vector(8)
 let job_code[0] = 32
 let job_code[1] = final
 let job_code[2] = final - 1
 let job_code[3] = final + 1
 let job_code[4] = found_low
 let job_code[5] = found_high
+let job_code[6] = 16
+let job_code[7] = 16
+let job_from = job_code
+let job_from[7] = 32
 let job_common[0] = centre
 let job_common[1] = centre
 let job_common[2] = centre
 let job_common[3] = centre
 let job_common[4] = 1.0
 let job_common[5] = 0.8
-alterparam tlow = 6n
-alterparam tfall = 0.1n
-reset
+let job_common[6] = centre
+let job_common[7] = centre
 let full_swing = supply * 0.9
 let near = 0.1
 let far = 0.2
@@ -191,8 +272,9 @@ let step_known = 0
 let step_guess = 0
 let missed = 0
 let job = 0
-while job < 6
+while job < 8
   let code_now = job_code[job]
+  let from_now = job_from[job]
   let common_now = job_common[job]
 
   * First two edges: a guess, then a spread towards the trip point. Guesses
@@ -218,6 +300,14 @@ while job < 6
   if job = 5
     let guess = (found_high - found_low - 0.5) * step_now
     let spread = 0.4m
+  end
+  if job = 6
+    let guess = job_trip[0] - 16 * step_now
+    let spread = 0.3m
+  end
+  if job = 7
+    let guess = job_trip[6]
+    let spread = 0.1m
   end
 
   * wide bracket, and the first one where there is a guess
@@ -247,11 +337,28 @@ while job < 6
       let first_rounds = 6
     end
   end
-  if job > 3
+  if job = 4 | job = 5
     let narrow = 1
     let first_lo = -5m
     let first_hi = 5m
     let first_rounds = 10
+  end
+  if job = 6
+    let wide_lo = guess - 10m
+    let wide_hi = guess + 10m
+    let narrow = 1
+    let first_lo = guess - 1.25m
+    let first_hi = guess + 1.25m
+    let first_rounds = 8
+  end
+  if job = 7
+    let wide_lo = guess - 20m
+    let wide_hi = guess + 20m
+    let wide_rounds = 12
+    let narrow = 1
+    let first_lo = guess - 0.3125m
+    let first_hi = guess + 0.3125m
+    let first_rounds = 6
   end
   let lo_start = wide_lo
   let hi_start = wide_hi
@@ -266,18 +373,29 @@ while job < 6
 
   let job_rounds = 0
   if code_now >= 0 & code_now <= 63
-    let value = supply * (floor(code_now / 32) - 2 * floor(code_now / 64))
-    alter vt5 dc = value
-    let value = supply * (floor(code_now / 16) - 2 * floor(code_now / 32))
-    alter vt4 dc = value
-    let value = supply * (floor(code_now / 8) - 2 * floor(code_now / 16))
-    alter vt3 dc = value
-    let value = supply * (floor(code_now / 4) - 2 * floor(code_now / 8))
-    alter vt2 dc = value
-    let value = supply * (floor(code_now / 2) - 2 * floor(code_now / 4))
-    alter vt1 dc = value
-    let value = supply * (code_now - 2 * floor(code_now / 2))
-    alter vt0 dc = value
+    let job_lead = 0
+    if from_now <> code_now
+      let job_lead = lead
+    end
+    let clock_from = 0.1n + job_lead - clock_edge / 2
+    let clock_long = 6n + job_lead
+    let round_end = 6.1n + job_lead
+    alter @vclk[pulse] = [ $&supply 0 $&clock_from $&clock_edge $&clock_edge $&clock_long 20n ]
+    foreach b 0 1 2 3 4 5
+      let before = floor(from_now / weights[$b]) - 2 * floor(from_now / (2 * weights[$b]))
+      let after = floor(code_now / weights[$b]) - 2 * floor(code_now / (2 * weights[$b]))
+      let value = supply * before
+      alter vt$b dc = $&value
+      let amplitude = supply * (after - before)
+      let step_at = 0.1n - clock_edge / 2
+      if after > before
+        let step_at = step_at + rise_at - early_change
+      end
+      if after < before
+        let step_at = step_at + fall_at - early_change
+      end
+      alter vk$b pulse = [ 0 $&amplitude $&step_at $&clock_edge $&clock_edge 1 2 ]
+    end
     let searching = 1
     while searching = 1
       let cells = 1
@@ -401,7 +519,7 @@ while job < 6
         save v(outp) v(xdut.x2.xp) v(xdut.x2.xn)
         stop when v(outp) > $&full_swing
         stop when v(xdut.x2.xn) > $&full_swing
-        tran 20p 6.1n
+        tran 20p $&round_end
         set round_plot = $curplot
         let diff = v(xdut.x2.xp) - v(xdut.x2.xn)
         let size = abs(diff)
@@ -515,9 +633,13 @@ let residual_offset_mv = residual * 1e3
 let offset_before_trim_mv = job_trip[0] * 1e3
 let final_step_mv = local_step * 1e3
 let residual_offset_cm_mv = across * 1e3
+let first_decision_shift_mv = (job_trip[7] - job_trip[6]) * 1e3
+let first_decision_error_mv = abs(first_decision_shift_mv)
 echo "residual_offset_mv = $&residual_offset_mv"
 echo "offset_before_trim_mv = $&offset_before_trim_mv"
 echo "final_step_mv = $&final_step_mv"
 echo "residual_offset_cm_mv = $&residual_offset_cm_mv"
+echo "first_decision_shift_mv = $&first_decision_shift_mv"
+echo "first_decision_error_mv = $&first_decision_error_mv"
 .endc
 .end

@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from satvo import blocks, controller, dc, model, spice
+from satvo import blocks, calibration, controller, dc, model, spice
 
 ROOT       = Path(__file__).resolve().parent.parent
 PERIOD     = 6.25e-9
@@ -112,18 +112,13 @@ tran {STEP:.3e} {stop:.6e}
 """
 
 
-def calibration_deck(header, netlist, vdd, vcm, vref):
+def calibration_deck(header, netlist, vdd, vcm, vref, process):
     """The calibration bench's sign search on the comparator alone, with the corner's parameters set last.
 
-    The bench stops after its sign search, because only the trim code is compared.
+    The bench stops after its sign search, which probes no inner net, because only the trim code is compared.
     """
-    lines = (ROOT / "benches" / "calibration.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()
-    include = f".include {ROOT}/build/xschem/comparator.spice"
-    if include not in lines:
-        raise spice.SimulationError("the calibration bench no longer includes the comparator as expected")
-    body = [".include levels.spice" if line == include else line for line in lines[1:] if line.strip().lower() != ".end"]
-    return "\n".join(["Satvo comparator sign search without mismatch", f".include {header}", f".include {netlist}", *body,
-                      f".param vdd={vdd} vref={vref} vcm={vcm} code_only=1", ".end", ""])
+    return calibration.deck(header, netlist, {"vdd": vdd, "vref": vref, "vcm": vcm, "code_only": 1, "process": process},
+                            extracted=False, comparator="levels.spice")
 
 
 # ------------------------------------------------------------------------------
@@ -172,7 +167,7 @@ def main():
     # skip the calibration reference and the model.
     model_codes = []
     if not os.environ.get("SIGNOFF_SEED"):
-        reference = spice.read_values(spice.run(calibration_deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, vcm, vref),
+        reference = spice.read_values(spice.run(calibration_deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, vcm, vref, process),
                                                 folder, "calibration"), ["trim_code"])["trim_code"]
         values["trim_code_reference"] = reference
         values["trim_code_error"] = abs(values["trim_code"] - reference)

@@ -100,20 +100,20 @@ def test_missing_bit_or_undecided_level_fails():
 
 
 def test_calibration_deck_takes_the_corner_last():
-    text = converter.calibration_deck("header.spice", "cells.spice", 1.7, 0.8, 1.2)
+    text = converter.calibration_deck("header.spice", "cells.spice", 1.7, 0.8, 1.2, -1)
     lines = text.splitlines()
     assert lines[1:3] == [".include header.spice", ".include cells.spice"]
     assert ".include levels.spice" in lines
     assert not any("comparator.spice" in line for line in lines)
-    assert lines[-2:] == [".param vdd=1.7 vref=1.2 vcm=0.8 code_only=1", ".end"]
+    assert lines[-2:] == [".param vdd=1.7 vref=1.2 vcm=0.8 code_only=1 process=-1", ".end"]
     assert lines.count(".end") == 1
 
 
 def test_calibration_deck_stops_after_the_sign_search():
-    text = converter.calibration_deck("header.spice", "cells.spice", 1.7, 0.8, 1.2)
+    text = converter.calibration_deck("header.spice", "cells.spice", 1.7, 0.8, 1.2, 0)
     assert ".param    code_only = 0" in text
     stop = text.index("if stop_at_code = 1\n  quit 0")
-    assert text.index('echo "trim_code = $&final"') < stop < text.index("alterparam tlow = 6n")
+    assert text.index('echo "trim_code = $&final"') < stop < text.index("let job_code = vector(8)")
 
     # one sign search, at the corner's common mode, when the code alone is asked for
     passes = text.index("if stop_at_code = 1\n  let passes = 1")
