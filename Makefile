@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard design/*.sch)
 NETLISTS   := $(patsubst design/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 PYTHON     ?= python3
 
-.PHONY: all netlists layout layout-image rtl flow bridge-delays pin-loads requirements convert crossings records plots datasheet test clean
+.PHONY: all netlists layout layout-image rtl flow bridge-delays pin-loads trim-settle requirements convert crossings records plots datasheet test clean
 
 all: netlists layout rtl
 
@@ -91,6 +91,21 @@ bridge-delays:
 pin-loads: all requirements
 	signoff sim signoff/satvo.toml pins --out $(BUILD)/pins
 	$(PYTHON) -m satvo.pins --write flow/loads.tcl $(BUILD)/pins/spec/pins/*
+
+# ------------------------------------------------------------------------------
+# Lead of TRIM on the comparator's clock
+# ------------------------------------------------------------------------------
+
+# The trim_settle bench finds the least lead at which the comparator's first
+# decision after a trim code change has settled, at every corner and common
+# mode and at the slow corner at 85 C, where the comparator's reset is slowest,
+# and the largest goes to the flow's constraints. A run that misses the present
+# constraint still prints its lead, so the exit codes of signoff are not taken.
+trim-settle: all requirements
+	-signoff sim signoff/satvo.toml trim_settle --out $(BUILD)/settle/corners
+	-signoff sim signoff/satvo.toml trim_settle --corner ss_cold --at temp=85 --out $(BUILD)/settle/hot
+	$(PYTHON) -m satvo.settle --write flow/trim_settle.tcl $(BUILD)/settle/corners/spec/trim_settle/* \
+	    $(BUILD)/settle/hot/spec/trim_settle/*
 
 # ------------------------------------------------------------------------------
 # Whole converter at the typical corner, printing its eight codes

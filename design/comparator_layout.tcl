@@ -338,8 +338,8 @@ row up $core_pad core_gates core {
     {pfet_01v8 3 0.15 1 0.55 {LTAIL VDD} CLKN}
     {pfet_01v8 3 0.15 1 -1.78 {SP LTAIL} PN}
     {pfet_01v8 3 0.15 1 1.78 {LTAIL SN} PP}
-    {pfet_01v8 1 0.15 1 -2.93 {VDD PN} EN}
-    {pfet_01v8 1 0.15 1 2.93 {PP VDD} EN}
+    {pfet_01v8 2 0.15 1 -2.93 {VDD PN} EN}
+    {pfet_01v8 2 0.15 1 2.93 {PP VDD} EN}
 }
 
 # ------------------------------------------------------------------------------

@@ -143,9 +143,9 @@ def preamp():
     sheet = Sheet("preamp", "dynamic integrating preamplifier")
     sheet.inverter("1", 0, 0, "CLK", "CLKB", 0.42, 0.84, "clock input buffer")
     sheet.inverter("2", 200, 0, "CLKB", "EN", 1, 2, "drives tail and reset gates, 12 fF")
-    sheet.mos("pfet_01v8", "MR1", 600, 0, "OUTN", "EN", "VDD", "VDD", 1, 0.15,
-              why="reset to VDD within 0.3 ns")
-    sheet.mos("pfet_01v8", "MR2", 900, 0, "OUTP", "EN", "VDD", "VDD", 1, 0.15)
+    sheet.mos("pfet_01v8", "MR1", 600, 0, "OUTN", "EN", "VDD", "VDD", 2, 0.15,
+              why="2 um: a trim code change kicks PP and PN by 0.4 V, restored within 1 ns at ss cold")
+    sheet.mos("pfet_01v8", "MR2", 900, 0, "OUTP", "EN", "VDD", "VDD", 2, 0.15)
     sheet.mos("nfet_01v8_lvt", "M1", 600, 150, "OUTN", "INP", "TAIL", "VSS", 4, 0.3, mult=4,
               why="4 x 4/0.3 LVT, common centroid: I/gm near 50 mV at 0.8 V common mode, ss cold")
     sheet.mos("nfet_01v8_lvt", "M2", 900, 150, "OUTP", "INN", "TAIL", "VSS", 4, 0.3, mult=4)

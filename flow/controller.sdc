@@ -8,7 +8,6 @@ set period      6.25
 set dac_budget  1.05
 set decision    2.5
 set status_time 1.25
-set trim_settle 0.10
 
 set dac_ports    [get_ports {up[*] dn[*] sample short}]
 set status_ports [get_ports {dout[*] dvalid cal_done}]
@@ -80,10 +79,12 @@ set_output_delay {*}$outside -min 0 $status_ports
 # make a short evaluation at the sampling instant.
 set_output_delay {*}$comparator_clock -min 0 -add_delay [get_ports sample]
 
-# TRIM settles before the comparator integrates, which starts when cmp_clk
-# falls, and changes only once cmp_clk has risen and the comparator resets. The
-# settling time is an estimate of the one inverter by which the trim DAC's
-# buffer is deeper than the comparator's clock buffer.
+# TRIM changes only once cmp_clk has risen and the comparator resets, and
+# reaches its pins ahead of the fall of cmp_clk, when the comparator starts to
+# integrate, by the lead that the comparator needs to restore its latch nodes
+# after the trim capacitors switch. That lead is simulated by the trim_settle
+# bench and written into trim_settle.tcl, read beside the original.
+source [file join [file dirname $::env(CONTROLLER_SDC)] trim_settle.tcl]
 set_output_delay {*}$comparator_clock -clock_fall -max $trim_settle $trim_ports
 set_output_delay {*}$comparator_clock -min 0 -add_delay $trim_ports
 

@@ -51,7 +51,7 @@ foreach name $dac_ports {
 # are set to the sizes that close the clock-to-DAC budget at ss_n40C_1v60 with
 # the register's rise reaching the NOR before the flag's fall, and held there.
 set sizes {register sky130_fd_sc_hd__dfrtp_2 flag sky130_fd_sc_hd__dfstp_2 nor sky130_fd_sc_hd__nor2_4
-           gate sky130_fd_sc_hd__dlclkp_2}
+           gate sky130_fd_sc_hd__dlclkp_4}
 set block [ord::get_db_block]
 set gates 0
 foreach port [$block getBTerms] {

@@ -87,10 +87,13 @@ module controller (
     logic       keep;
     logic       run_end;
 
+    logic [9:0] next_trial;
+
     assign run_length = long_run ? 5'd16 : 5'd1;
     assign ones_total = {1'b0, ones} + {4'b0, decision};
     assign keep       = ones_total > (run_length >> 1);
     assign run_end    = step == run_length;
+    assign next_trial = (sar & ~fresh) | (fresh & {10{keep}}) | (fresh >> 1);
 
     // --------------------------------------------------------------------------
     // Sequencer
@@ -129,11 +132,12 @@ module controller (
                         long_run <= runlen16;
 
                     if (cycle == SEARCH_START) begin
-                        state   <= CAL_SEARCH;
-                        sar     <= 10'b10_0000_0000;
-                        decided <= 10'b10_0000_0000;
-                        step    <= 5'd0;
-                        ones    <= 4'd0;
+                        state     <= CAL_SEARCH;
+                        sar       <= 10'b10_0000_0000;
+                        trim_held <= 6'b10_0000;
+                        decided   <= 10'b10_0000_0000;
+                        step      <= 5'd0;
+                        ones      <= 4'd0;
                     end else if (cycle == FIRST_DECIDE) begin
                         sample  <= 1'b0;
                         short   <= 1'b1;
@@ -143,6 +147,9 @@ module controller (
                 end
 
                 // trim code search in sar[9:4], MSB first
+                // The trim register takes each trial code with the SAR register,
+                // so that TRIM leaves a flip-flop and reaches the comparator
+                // well ahead of its integration (trim_settle.tcl).
                 CAL_SEARCH: begin
                     if (!run_end) begin
                         step <= step + 5'd1;
@@ -162,8 +169,9 @@ module controller (
                             cycle     <= 4'd0;
                             state     <= CONVERT;
                         end else begin
-                            sar     <= (sar & ~fresh) | (fresh & {10{keep}}) | (fresh >> 1);
-                            decided <= decided | (decided >> 1);
+                            sar       <= next_trial;
+                            trim_held <= next_trial[9:4];
+                            decided   <= decided | (decided >> 1);
                         end
                     end
                 end
@@ -240,6 +248,6 @@ module controller (
 
     assign up   = up_held;
     assign dn   = ~(up_held | unapplied);
-    assign trim = (state == CAL_SEARCH) ? sar[9:4] : trim_held;
+    assign trim = trim_held;
 
 endmodule
