@@ -34,6 +34,7 @@ comparator offset calibration by sign search
 .csparam  supply       = {vdd}
 .csparam  centre       = {vcm}
 .csparam  stop_at_code = {code_only}
+.csparam  cross_modes  = {process == 0 ? 1 : 0}
 .csparam  cycle        = {period}
 .csparam  first_read   = {min(-capture_rise, -capture_fall)}
 .csparam  second_read  = {max(-capture_rise, -capture_fall)}
@@ -100,17 +101,18 @@ set num_threads=1
 * leads the pin by up to 20 ps behind 1 kohm. The SR latch is read at the
 * decision flip-flop's routed capture times for a rising and a falling cmp, so
 * that a rise counts by the rise's deadline and a fall by the fall's. Searches
-* run at the corner's common mode, then at 0.8 V and at 1.0 V, and end at the
-* read of the sixth trial.
+* run at the corner's common mode and end at the read of the sixth trial. At
+* tt, where the row on a trim at one end of the common-mode range measured at
+* the other is judged over the mismatch run, they also run at 0.8 V and 1.0 V.
 compose weights values 1 2 4 8 16 32
 let levels = vector(3)
 let levels[0] = centre
 let levels[1] = 0.8
 let levels[2] = 1.0
 let found = vector(3)
-let passes = 3
-if stop_at_code = 1
-  let passes = 1
+let passes = 1
+if stop_at_code = 0 & cross_modes = 1
+  let passes = 3
 end
 let pass = 0
 while pass < passes
@@ -205,16 +207,20 @@ echo "trim_code = $&final"
 if stop_at_code = 1
   quit 0
 end
-let found_low = found[1]
-let found_high = found[2]
-echo "codes found at 0.8 V and 1.0 V: $&found_low, $&found_high"
+let found_low = -1
+let found_high = -1
+if passes = 3
+  let found_low = found[1]
+  let found_high = found[2]
+  echo "codes found at 0.8 V and 1.0 V: $&found_low, $&found_high"
+end
 
 * ------------------------------------------------------------------------------
 * Trip points on a grid of the bench's resolution
 * ------------------------------------------------------------------------------
 * Jobs: code 32 and the final code with its neighbours at the corner's common
-* mode, then each code found at one end of the range measured at the other,
-* then code 16 at the corner's common mode, settled and as the first decision
+* mode, then, at tt, each code found at one end of the range measured at the
+* other, then code 16 at the corner's common mode, settled and as the first decision
 * after the search's change from 32 to 16. Searches end within 10 uV, the
 * neighbours' within 6 uV. Where the trip point can be guessed, a search first
 * takes a narrower bracket of the same resolution, and runs again over the wide
@@ -638,7 +644,9 @@ let first_decision_error_mv = abs(first_decision_shift_mv)
 echo "residual_offset_mv = $&residual_offset_mv"
 echo "offset_before_trim_mv = $&offset_before_trim_mv"
 echo "final_step_mv = $&final_step_mv"
-echo "residual_offset_cm_mv = $&residual_offset_cm_mv"
+if passes = 3
+  echo "residual_offset_cm_mv = $&residual_offset_cm_mv"
+end
 echo "first_decision_shift_mv = $&first_decision_shift_mv"
 echo "first_decision_error_mv = $&first_decision_error_mv"
 .endc

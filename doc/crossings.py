@@ -14,7 +14,7 @@ CONFIG = "signoff/satvo.toml"
 RECORD = Path("doc/crossings.rst")
 
 # name, base corner, settings over the base corner, benches
-BLOCKS = ["comparator_delay", "trim", "bootstrap", "switch", "cdac", "model"]
+BLOCKS = ["comparator_delay", "trim", "trim_settle", "bootstrap", "switch", "cdac", "model"]
 CROSSINGS = [
     ("ss, 85 C, 1.7 V",        "ss_cold", ["temp=85", "vdd=1.7"],  BLOCKS),
     ("ff, -40 C, 1.9 V",       "ff_hot",  ["temp=-40", "vdd=1.9"], BLOCKS),

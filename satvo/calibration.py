@@ -11,8 +11,9 @@ from satvo import blocks, controller, spice
 ROOT       = Path(__file__).resolve().parent.parent
 DECK       = ROOT / "benches" / "calibration.sp"
 COMPARATOR = f".include {ROOT}/build/xschem/comparator.spice"
-FIGURES    = ["trim_code", "residual_offset_mv", "offset_before_trim_mv", "final_step_mv", "residual_offset_cm_mv",
-              "first_decision_shift_mv", "first_decision_error_mv"]
+FIGURES    = ["trim_code", "residual_offset_mv", "offset_before_trim_mv", "final_step_mv", "first_decision_shift_mv",
+              "first_decision_error_mv"]
+CROSS_MODE = "residual_offset_cm_mv"   # from the searches at 0.8 V and 1.0 V, which run at tt alone
 
 
 def deck(header, netlist, parameters, extracted, comparator=None, bench=DECK):
@@ -34,6 +35,12 @@ def deck(header, netlist, parameters, extracted, comparator=None, bench=DECK):
     return blocks.probes(text, extracted)
 
 
+def figures(text, process):
+    """The bench's figures by name; at tt they include the offset after a trim at the other end of the
+    common-mode range."""
+    return spice.read_values(text, FIGURES + [CROSS_MODE] if process == 0 else FIGURES)
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -41,11 +48,11 @@ def main():
         process = controller.bridge_process(os.environ["SIGNOFF_PROCESS"])
         extracted = blocks.flattened(Path(netlist).read_text())
         text = spice.run(deck(header, netlist, {"process": process}, extracted), folder, "calibration")
-        values = spice.read_values(text, FIGURES)
+        values = figures(text, process)
     except (KeyError, OSError, ValueError, spice.SimulationError) as error:
         sys.exit(f"calibration: {error}")
-    for name in FIGURES:
-        print(f"{name} = {values[name]:.6g}")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

@@ -36,3 +36,34 @@ def test_another_bench_without_the_comparator_fails(tmp_path):
     bench.write_text("title\n.include somewhere/else.spice\n.end\n")
     with pytest.raises(spice.SimulationError):
         calibration.deck("header.spice", "cells.spice", {}, False, bench=bench)
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+PRINTED = {"trim_code": 35, "residual_offset_mv": 0.42, "offset_before_trim_mv": -2.1, "final_step_mv": 0.61,
+           "first_decision_shift_mv": -0.0049, "first_decision_error_mv": 0.0049}
+
+
+def log(values):
+    return "\n".join(["ngspice says hello"] + [f"{name} = {value}" for name, value in values.items()])
+
+
+def test_cross_mode_offset_is_read_at_tt_alone():
+    at_tt = calibration.figures(log(PRINTED | {"residual_offset_cm_mv": 1.2}), 0)
+    assert at_tt["residual_offset_cm_mv"] == pytest.approx(1.2)
+    elsewhere = calibration.figures(log(PRINTED), -1)
+    assert "residual_offset_cm_mv" not in elsewhere
+    assert elsewhere["first_decision_error_mv"] == pytest.approx(0.0049)
+
+
+def test_missing_or_garbled_figure_fails():
+    with pytest.raises(spice.SimulationError):
+        calibration.figures(log(PRINTED), 0)
+    missing = dict(PRINTED)
+    del missing["first_decision_error_mv"]
+    with pytest.raises(spice.SimulationError):
+        calibration.figures(log(missing), 1)
+    with pytest.raises(spice.SimulationError):
+        calibration.figures(log(PRINTED | {"final_step_mv": "nan?"}), 1)

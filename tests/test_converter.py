@@ -116,5 +116,5 @@ def test_calibration_deck_stops_after_the_sign_search():
     assert text.index('echo "trim_code = $&final"') < stop < text.index("let job_code = vector(8)")
 
     # one sign search, at the corner's common mode, when the code alone is asked for
-    passes = text.index("if stop_at_code = 1\n  let passes = 1")
+    passes = text.index("let passes = 1\nif stop_at_code = 0 & cross_modes = 1\n  let passes = 3")
     assert passes < text.index("while pass < passes") < stop
