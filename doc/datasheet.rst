@@ -175,6 +175,11 @@ over one or sixteen decisions (RUNLEN16) and keeps the bit when the ones exceed 
 lowers the probability of a one. After six bits the top plates are released, CAL_DONE rises and conversions
 start with the trim code held.
 
+With RUNLEN16 low each bit is kept or dropped on the first decision taken with the new code. A code change
+kicks the comparator's latch nodes through the trim capacitors, so TRIM reaches the comparator ahead of its
+integration by at least the lead that the comparator needs to restore them, 1.03 ns, which the controller's
+timing constraints hold at the slow corners.
+
 The trim code suits the common mode that is present during calibration. The working input common mode must
 therefore be applied before RST_N is released. A change of common mode after calibration leaves a residual
 offset (section 6, offset after a trim at another common mode).

@@ -21,6 +21,7 @@ SOURCES = {
     "comparator_noise": "extracted",
     "trim":             "extracted",
     "calibration":      "extracted",
+    "trim_settle":      "extracted",
     "bootstrap":        "schematic",
     "switch":           "schematic",
     "cdac":             "schematic",

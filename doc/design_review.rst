@@ -361,8 +361,29 @@ The repair of section 5 was reviewed in turn, with the gate-level sweep, a schem
        bench in place of three converter samples (entry 63)
      - the CPU times and longest runs that ``.ci/run`` prints
 
-7. Runs
-======
+7. Trim timing
+==============
+
+One more case was found on the extracted comparator with each trim change at its routed time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R33
+     - Runs of one keep a first decision taken 0.74 ns after TRIM changes (ss_n40C_1v60), 2.12 mV off at
+       ss_cold
+     - high
+     - 2 um preamplifier reset, TRIM from its register, constraint from the measured lead (entry 68)
+     - calibration (first_decision), trim_settle, flow
+
+8. Runs
+=======
 
 Every finding above was checked again in the CI run of commit 7cfe0bf (``.ci/run`` on a clean clone, which
 ran ``signoff run`` on ``signoff/satvo.toml`` and ``signoff/comparator.toml``). The table gives the figure

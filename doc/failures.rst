@@ -705,3 +705,37 @@ runs where the table is written and in the test of the committed table, and a fr
 figures fails the drift row. The sweep's judge also stopped on a bit that the code recorded against the pulse
 that drove it, which is the split capture itself; such a pulse now counts as one of the wrong sense. The copy
 then gave a capture error of 512 LSB and a widest wrong-sense pulse of 56.6 ns.
+
+68. Trim search kept a disturbed first decision
+===============================================
+
+With runs of one the trim search keeps the first decision taken with each new code. The trim units are MOS
+capacitors on the preamplifier outputs, so a code change kicks both outputs apart, by about 0.5 V after the change
+from 0 to 32 at ss_cold, and the reset PMOS of 1 um restored them with a time constant near 0.29 ns. TRIM left
+a multiplexer behind the SAR register and was constrained only 0.10 ns ahead of the fall of cmp_clk, an
+estimate, so at ss_n40C_1v60 a falling TRIM bit reached its pin 3.47 ns after the clk pin rose, 0.74 ns before
+the comparator started to integrate. The calibration bench changed the trim code at the capture edge, which
+gave it the whole reset, and the converter ran mismatch samples at tt alone, where TRIM led by 2 ns, so no
+bench showed it. With each trim change at its routed time (calibration bench, extraction, ss_cold, 16
+samples, ``signoff sim``), the first decision after the change from 32 to 16 tripped 3.77 mV to 4.31 mV away
+from the settled trip point at code 16, and sample 7 ended its search at code 39 with 2.12 mV of residual
+offset, against 1.5 mV.
+
+The least lead at which the first decision after the search's changes from 0 to 32 and from 32 to 16 lies
+within 0.05 mV of the settled trip point (trim_settle bench, extraction, no mismatch) was 1.92 ns to 2.02 ns at
+ss_cold over 0.8 V to 1.0 V common mode, more than the 1.91 ns that the route below holds with the derates at
+the slow corners, so a TRIM register alone would not have closed it. Three changes mend it:
+
+- The reset PMOS are 2 um wide, which brings the need to 0.98 ns to 1.01 ns at ss_cold and 1.02 ns at ss,
+  85 C, 1.7 V, the slowest reset of the corner crossings.
+- The trim register takes each trial code with the SAR register and drives TRIM alone, so TRIM leaves a
+  flip-flop. With only the constraint raised, the flow had left the multiplexer's select path 0.097 ns past
+  it at ss_n40C_1v60.
+- The constraint is the largest need, written into ``flow/trim_settle.tcl`` by ``make trim-settle``
+  (1.03 ns), and a row holds it above the need at every corner and common mode.
+
+The routed lead is now 2.04 ns at ss_n40C_1v60. The new route left DN8 7 ps past the clock-to-DAC budget with
+the dlclkp_2 clock gates of entry 64, and dlclkp_4 gates, 9 ps faster and alike for the register and the flag,
+gave a setup slack of +0.0133 ns. An intermediate route, with the multiplexer, moved the capture of cmp at the
+fast library so that the cosimulated clock of entry 66 would have reached the controller 0.6 ps inside
+cmp_clk's edge, and the table writer refused it; the committed route keeps 11 ps.

@@ -94,7 +94,10 @@ output net, are written into `benches/controller_delays.inc` by `make bridge-del
 bench fail when a fresh route moves a delay by more than 10 ps or the capacitance by more than 10 %. The same
 bench sweeps late comparator decisions across the capture window on the routed netlist (gate level, with its
 SDF at ss_n40C_1v60) and prints the largest code error. The loads that the flow puts on the controller's
-analog outputs are simulated by the pins bench and written into `flow/loads.tcl` by `make pin-loads`. Records too
+analog outputs are simulated by the pins bench and written into `flow/loads.tcl` by `make pin-loads`. The lead
+by which TRIM must reach the comparator ahead of its integration is simulated by the trim_settle bench at every
+corner and common mode, and at the slow corner at 85 °C, and written into `flow/trim_settle.tcl` by
+`make trim-settle`, which the controller's constraints read. Records too
 long for CI come from the behavioural model with `make records` (`doc/records.rst`). The datasheet's curves
 and its table of characteristics are drawn from a named sign-off run by `make plots` and `make datasheet`.
 
@@ -128,7 +131,10 @@ register and a flag on the same gated clock, which falls at the same edge, so th
 Before, DN pulsed for 0.34 ns to 0.46 ns on bits decided one; the cosimulated converter did not show those
 pulses, and its supply current and reference charge per conversion read 75.1 uA and 1.502 pC at tt before
 (CI run of commit d13aa89) and 76.2 uA and 1.501 pC after (CI run of commit 73fc497).
-Bit 0 and the trim trials come from the decision flip-flop. The comparator is clocked from the controller's output cmp_clk, a leaf of the same clock tree as the registers,
+Bit 0 and the trim trials come from the decision flip-flop. TRIM leaves the trim register, which takes each
+trial code with the SAR register, and the flow holds it ahead of the fall of cmp_clk by the comparator's own
+settling lead, so that the search's first decision with each new code is taken once the trim capacitors' kick
+on the latch nodes has been restored. The comparator is clocked from the controller's output cmp_clk, a leaf of the same clock tree as the registers,
 so that the tree's insertion delay cancels, and it is held in reset while SAMPLE is high, so that it makes no
 clock edge while the switches open. The datasheet (`doc/datasheet.rst`) gives pins, operating
 conditions, calibration and the characteristics.
