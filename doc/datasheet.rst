@@ -201,7 +201,7 @@ simulation is noiseless.
 
 .. characteristics begin
 
-Figures from the CI run of commit 73fc497 (.ci/run on a clean clone with an empty HOME, signoff run signoff/satvo.toml, verdict OPEN with only listed rows, every planted fault caught), written by doc/datasheet_table.py.
+Figures from the CI run of commit e0af8db (.ci/run on a clean clone with an empty HOME, signoff run signoff/satvo.toml, verdict OPEN with only listed rows, every planted fault caught), written by doc/datasheet_table.py.
 
 .. list-table::
    :header-rows: 1
@@ -215,51 +215,51 @@ Figures from the CI run of commit 73fc497 (.ci/run on a clean clone with an empt
      - Unit
      - Source
    * - Comparator decision time at 1 mV overdrive about its trip point, extracted once drawn
-     - 1.069
-     - 1.404
-     - 2.152
+     - 1.072
+     - 1.412
+     - 2.15
      - at most 3
      - ns
      - extracted
    * - Input-referred comparator noise, an estimate from .noise of the preamplifier at its integration operating point
-     - 0.1629
-     - 0.1629
-     - 0.2182
+     - 0.1614
+     - 0.1614
+     - 0.2134
      - at most 0.8
      - mV rms
      - extracted
    * - Input-referred comparator noise, stretch goal
-     - 0.1629
-     - 0.1629
-     - 0.2182
+     - 0.1614
+     - 0.1614
+     - 0.2134
      - at most 0.5 (stretch)
      - mV rms
      - extracted
    * - Largest input-referred step of the trim DAC
-     - 0.5222
-     - 0.8401
-     - 1.059
+     - 0.5141
+     - 0.8264
+     - 1.04
      - at most 1.2
      - mV
      - extracted
    * - Smaller of the two input-referred trim ranges about the mid code
-     - 16.1
-     - 26
-     - 32.7
+     - 15.86
+     - 25.57
+     - 32.13
      - at least 15
      - mV
      - extracted
    * - Magnitude of comparator offset after calibration, transistors, over the mismatch run
-     - 0.004883
-     - 0.3906
-     - 0.9326
+     - 0.01465
+     - 0.498
+     - 1.06
      - at most 1.5
      - mV
      - extracted
    * - Sigma of comparator offset before trim (reported)
-     - 3.481
+     - 3.441
      - 
-     - 3.5
+     - 3.512
      - reported (stretch)
      - mV
      - extracted
@@ -292,28 +292,28 @@ Figures from the CI run of commit 73fc497 (.ci/run on a clean clone with an empt
      - %
      - extracted comparator, schematic switches and DAC
    * - Analog supply current at 10 MS/s, reference and logic excluded
-     - 76.17
-     - 76.17
-     - 76.17
+     - 76.37
+     - 76.37
+     - 76.37
      - at most 150
      - uA
      - extracted comparator, schematic switches and DAC
    * - Reference charge per conversion (reported)
-     - 1.174
-     - 1.501
-     - 1.89
+     - 1.172
+     - 1.5
+     - 1.889
      - reported (stretch)
      - pC
      - extracted comparator, schematic switches and DAC
    * - SNDR near Nyquist on the model, parameters from block simulations at the same corner
-     - 60.97
+     - 60.95
      - 61.12
      - 61.12
      - at least 56
      - dB
      - model, block runs at the corner
    * - SNDR near Nyquist on the model, stretch goal
-     - 60.97
+     - 60.95
      - 61.12
      - 61.12
      - at least 58 (stretch)
@@ -341,16 +341,16 @@ Figures from the CI run of commit 73fc497 (.ci/run on a clean clone with an empt
      - 
      - RTL in Icarus
    * - Worst setup slack of the routed controller, slow and fast corners
-     - 0.0065
-     - 0.0065
-     - 0.0065
+     - 0.0133
+     - 0.0133
+     - 0.0133
      - at least 0
      - ns
      - routed controller
    * - Worst hold slack of the routed controller, slow and fast corners
-     - 0.1163
-     - 0.1163
-     - 0.1163
+     - 0.116
+     - 0.116
+     - 0.116
      - at least 0
      - ns
      - routed controller
@@ -362,37 +362,51 @@ Figures from the CI run of commit 73fc497 (.ci/run on a clean clone with an empt
      - 
      - routed controller
    * - Comparator decision time at 0.25 mV overdrive about its trip point
-     - 2.11
+     - 2.099
      - 
-     - 2.38
+     - 2.377
      - at most 2.5
      - ns
      - extracted
    * - Routed capture window less the decision time at 0.25 mV, the window running from the fall of cmp_clk to the capture of cmp at the next edge
-     - 0.2785
+     - 0.2618
      - 
-     - 0.5484
+     - 0.5391
      - at least 0
      - ns
      - extracted
    * - Least signed step of the trim DAC, over every code at tt and 0.9 V and both sides of each carry elsewhere
-     - 0.494
-     - 0.8067
-     - 1.022
+     - 0.4911
+     - 0.7934
+     - 1.004
      - at least 0
      - mV
      - extracted
+   * - Lead of TRIM on the fall of cmp_clk that the flow's constraints hold, less the least lead at which the first decision after the search's changes from 0 to 32 and from 32 to 16 lies within the first_decision limit
+     - 0.0221
+     - 0.1753
+     - 0.2581
+     - at least 0
+     - ns
+     - extracted
    * - Largest trim step next to the code that the sign search finds, over the mismatch run
-     - 0.8184
-     - 0.8374
-     - 0.8936
+     - 0.7891
+     - 0.8167
+     - 0.9053
      - at most 1.25
      - mV
      - extracted
+   * - Trip point of the first decision after the search's change from code 32 to 16, TRIM at its routed time, less the settled trip point at code 16, over the mismatch run
+     - 0.004883
+     - 0.004883
+     - 0.004883
+     - at most 0.05
+     - mV
+     - extracted
    * - Offset after a trim at 0.8 V common mode measured at 1.0 V, and the reverse, larger of the two
-     - 0.1221
-     - 0.8838
-     - 1.567
+     - 0.2783
+     - 0.7812
+     - 1.548
      - at most 1.5
      - mV
      - extracted
@@ -448,12 +462,12 @@ Figures from the CI run of commit 73fc497 (.ci/run on a clean clone with an empt
    * - Trim code found by the controller in the converter against the calibration bench's sign search on the comparator alone, both without mismatch
      - 0
      - 0
-     - 0
+     - 1
      - at most 1
      - 
      - extracted comparator, schematic switches and DAC
    * - Array share of the top-plate capacitance with the drawn comparator clocked as in the converter
-     - 0.9548
+     - 0.9547
      - 0.9625
      - 0.9695
      - at least 0.937
@@ -493,27 +507,33 @@ Figures from the CI run of commit 73fc497 (.ci/run on a clean clone with an empt
 UP and DN are launched from the edge at which their bit is decided, and the gate-level sweep of the routed
 controller showed no pulse of the wrong sense at any DAC pin at ss_100C_1v60, ss_n40C_1v60 or ff_n40C_1v95
 (the flow bench of the same run). In the routed timing the flag's rise of DN and the register's fall of it on
-a decision of one overlap by 0.071 ns at the slow corners, between their 50 % points, in which the NOR's
-0.255 ns rise does not reach its full swing. Before this release DN pulsed for 0.34 ns to 0.46 ns on every bit
+a decision of one overlap by 0.101 ns at ss_n40C_1v60 and 0.094 ns at ss_100C_1v60, between their 50 % points,
+in which the NOR's 0.25 ns rise does not reach its full swing; the route before the trim register gave
+0.071 ns at both. Before this release DN pulsed for 0.34 ns to 0.46 ns on every bit
 decided one; the cosimulated converter never showed those pulses, and its figures moved little with the
 repair: supply current 75.1 uA before and 76.2 uA after at tt, reference charge per conversion 1.502 pC before
 and 1.501 pC after at tt, 1.904 pC and 1.890 pC at ss_cold, 1.170 pC and 1.174 pC at ff_hot (CI runs of
 commits d13aa89 and 73fc497). A 0.34 ns DN pulse on the MSB drew 0.689 pC from VREF for that step in place of
 0.247 pC in a schematic DAC deck at ss, -40 °C and 1.7 V (design review, R29), which the repair removes.
 
+With each trim change at its routed time, the first decision after the search's change from code 32 to 16
+lies within 5 µV of the settled trip point at every corner over the mismatch run (calibration bench). The
+comparator needs at most 1.01 ns of TRIM lead at the corners and 1.02 ns at ss, 85 °C, 1.7 V (trim_settle
+bench), the controller's constraints hold 1.03 ns, and the route gives 2.04 ns at ss_n40C_1v60.
+
 One project row is not met. The offset after a trim at one end of the common-mode range, measured at the
-other, reaches 1.57 mV at tt (sample 13) against 1.5 mV, so the working common mode must be the one applied
+other, reaches 1.55 mV at tt (sample 5) against 1.5 mV, so the working common mode must be the one applied
 during calibration. A late comparator decision costs at most 1 LSB on the routed controller (gate level at
-ss_n40C_1v60), and the 0.25 mV decision leaves at least 0.28 ns of the routed capture window at ss_cold.
+ss_n40C_1v60), and the 0.25 mV decision leaves at least 0.26 ns of the routed capture window at ss_cold.
 
 The model's long records (65536-point spectrum, DNL and INL from a ramp, residual offset over 1000 mismatch
-draws) give SNDR of 60.87 dB to 61.09 dB, DNL within 0.16 LSB, INL within 0.20 LSB and no residual offset
-beyond 1.10 mV with runs of sixteen; with runs of one, one draw of 1000 at ff_hot ends 1.515 mV from zero. They are recorded in ``doc/records.rst``.
+draws) give SNDR of 60.89 dB to 61.09 dB, DNL within 0.14 LSB, INL within 0.20 LSB and no residual offset
+beyond 1.15 mV with runs of sixteen or 1.31 mV with runs of one. They are recorded in ``doc/records.rst``.
 
 7. Curves
 =========
 
-The curves below were drawn by ``doc/plots.py`` (``make plots``) from the CI run of commit 73fc497 and from
+The curves below were drawn by ``doc/plots.py`` (``make plots``) from the CI run of commit e0af8db and from
 the model records of ``doc/records.rst``, which take their parameters from the same run.
 
 The trim characteristic gives the comparator's trip point at 0.9 V common mode (extracted comparator, no

@@ -739,3 +739,11 @@ the dlclkp_2 clock gates of entry 64, and dlclkp_4 gates, 9 ps faster and alike 
 gave a setup slack of +0.0133 ns. An intermediate route, with the multiplexer, moved the capture of cmp at the
 fast library so that the cosimulated clock of entry 66 would have reached the controller 0.6 ps inside
 cmp_clk's edge, and the table writer refused it; the committed route keeps 11 ps.
+
+In the CI run of commit e0af8db the first decision lay within 5 uV of the settled trip point at every corner
+and sample, and the residual offset within 1.06 mV (ff_hot sample 9, 0.93 mV before). The wider reset adds
+capacitance on the latch nodes: the smallest trim range fell from 16.10 mV to 15.86 mV (ss_cold, 0.8 V,
+limit 15 mV) and the largest step from 1.059 mV to 1.040 mV. The new route lowered the routed cmp load from
+41.4 fF to 36.6 fF, and the capture margin of the 0.25 mV decision is 0.262 ns at ss_cold (0.279 ns before).
+The overlap of the DN flag's and register's paths grew from 0.071 ns to 0.101 ns at ss_n40C_1v60 and to
+0.094 ns at ss_100C_1v60, and the gate-level sweep still showed no wrong-sense pulse.

@@ -27,11 +27,15 @@ SIZE    = (5.0, 3.2)
 # ------------------------------------------------------------------------------
 
 def logs(run, bench):
-    """Text of every run.log of one bench, by its folder name."""
-    folders = sorted((Path(run) / "spec" / bench).glob("*/run.log"))
-    if not folders:
+    """Text of the log of every run of one bench, by its folder name: run.log of a deck, command.log of a
+    command."""
+    found = {}
+    for name in ("run.log", "command.log"):
+        for path in sorted((Path(run) / "spec" / bench).glob(f"*/{name}")):
+            found.setdefault(path.parent.name, path.read_text())
+    if not found:
         raise FileNotFoundError(f"{run} holds no run of {bench}")
-    return {path.parent.name: path.read_text() for path in folders}
+    return found
 
 
 def values(text, names):
