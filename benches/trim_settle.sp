@@ -69,10 +69,10 @@ set num_threads=1
 * ------------------------------------------------------------------------------
 * The search's largest changes: its start from code 0 to 32, and the drop of
 * bit 5 with bit 4 set, from 32 to 16. For each, the settled trip point at the
-* new code is bisected to 10 uV, then the lead at which the first decision
+* new code is bisected to 10 uV, then the least TRIM lead at which the first decision
 * after the change still lies within the tolerance of it is bisected to 10 ps
 * between 0 and 3 ns: rounds at the trip point plus and less the tolerance must
-* decide high and low. The lead is read at the pins, from the mid-supply
+* decide high and low. That lead is read at the pins, from the mid-supply
 * crossing of the highest TRIM bit that changes, the most loaded pin, to the
 * fall of CLK through mid-supply, in the last round that passed.
 compose weights values 1 2 4 8 16 32

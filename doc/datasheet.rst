@@ -177,7 +177,7 @@ start with the trim code held.
 
 With RUNLEN16 low each bit is kept or dropped on the first decision taken with the new code. A code change
 kicks the comparator's latch nodes through the trim capacitors, so TRIM reaches the comparator ahead of its
-integration by at least the lead that the comparator needs to restore them, 1.03 ns, which the controller's
+integration by at least the time that the comparator needs to restore them, 1.03 ns, which the controller's
 timing constraints hold at the slow corners.
 
 The trim code suits the common mode that is present during calibration. The working input common mode must

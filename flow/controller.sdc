@@ -81,7 +81,7 @@ set_output_delay {*}$comparator_clock -min 0 -add_delay [get_ports sample]
 
 # TRIM changes only once cmp_clk has risen and the comparator resets, and
 # reaches its pins ahead of the fall of cmp_clk, when the comparator starts to
-# integrate, by the lead that the comparator needs to restore its latch nodes
+# integrate, by the time that the comparator needs to restore its latch nodes
 # after the trim capacitors switch. That lead is simulated by the trim_settle
 # bench and written into trim_settle.tcl, read beside the original.
 source [file join [file dirname $::env(CONTROLLER_SDC)] trim_settle.tcl]

@@ -43,7 +43,7 @@ def tolerance(text):
 
 
 def constraint(text):
-    """The lead in ns that the flow's constraints give TRIM, set once in trim_settle.tcl."""
+    """The TRIM lead in ns that the flow's constraints hold, set once in trim_settle.tcl."""
     values = []
     for line in text.splitlines():
         if not line.strip() or line.lstrip().startswith("#"):

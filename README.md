@@ -96,7 +96,7 @@ output net, are written into `benches/controller_delays.inc` by `make bridge-del
 bench fail when a fresh route moves a delay by more than 10 ps or the capacitance by more than 10 %. The same
 bench sweeps late comparator decisions across the capture window on the routed netlist (gate level, with its
 SDF at ss_n40C_1v60) and prints the largest code error. The loads that the flow puts on the controller's
-analog outputs are simulated by the pins bench and written into `flow/loads.tcl` by `make pin-loads`. The lead
+analog outputs are simulated by the pins bench and written into `flow/loads.tcl` by `make pin-loads`. The time
 by which TRIM must reach the comparator ahead of its integration is simulated by the trim_settle bench at every
 corner and common mode, and at the slow corner at 85 °C, and written into `flow/trim_settle.tcl` by
 `make trim-settle`, which the controller's constraints read. Records too
